@@ -1,0 +1,25 @@
+majolica-bias iout0 held from 0.2 to 1.4 V
+.include $ROOT/cells/majolica_bias.sp
+.include $ROOT/benches/loads.inc
+.include $ROOT/benches/started.inc
+
+vrail rail 0 {vdd}
+rrail rail rail_l 10
+lrail rail_l vdd 1n
+xdut vdd 0 vref iout0 iout1 iout2 iout3 majolica_bias
+* iout0 held by the bench, sunk into 0 V
+vout0 iout0 0 0.7
+
+.control
+op
+echo op_vref_core = $&v(xdut.vref_core)
+echo op_vref = $&v(vref)
+echo op_s = $&v(xdut.s)
+echo op_iout0 = $&i(vout0)
+echo op_iout1 = $&@m.xload1.msky130_fd_pr__nfet_01v8[id]
+echo op_iout2 = $&@m.xload2.msky130_fd_pr__nfet_01v8[id]
+echo op_iout3 = $&@m.xload3.msky130_fd_pr__nfet_01v8[id]
+dc vout0 0.2 1.4 0.05
+wrdata compliance.dat i(vout0)
+.endc
+.end

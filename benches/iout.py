@@ -1,0 +1,84 @@
+"""Output currents at one supply and temperature, with the resistor's body factor at that temperature.
+
+The row sets its own temperatures, so the corner's tj does not follow; this
+bench writes .param tj from SIGNOFF_TEMP after the header instead.
+"""
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+
+DECK = """majolica-bias output currents at {vdd} V, {temp} C
+.include {header}
+.param tj={temp}
+.include {netlist}
+.include {root}/cells/majolica_bias.sp
+.include {root}/benches/loads.inc
+.include {root}/benches/started.inc
+
+vrail rail 0 {{vdd}}
+rrail rail rail_l 10
+lrail rail_l vdd 1n
+xdut vdd 0 vref iout0 iout1 iout2 iout3 majolica_bias
+vout0 iout0 iout0_d 0
+xload0 iout0_d iout0_d 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+.control
+op
+echo op_vref_core = $&v(xdut.vref_core)
+echo op_vref = $&v(vref)
+echo op_s = $&v(xdut.s)
+echo op_iout0 = $&i(vout0)
+echo op_iout1 = $&@m.xload1.msky130_fd_pr__nfet_01v8[id]
+echo op_iout2 = $&@m.xload2.msky130_fd_pr__nfet_01v8[id]
+echo op_iout3 = $&@m.xload3.msky130_fd_pr__nfet_01v8[id]
+.endc
+.end
+"""
+
+
+def figures(op):
+    reason = measure.started(op)
+    if reason:
+        return reason, {"iout_min_na": 0.0, "iout_max_na": 1e3}
+    currents = [abs(op[f"iout{k}"]) * 1e9 for k in range(4)]
+    return None, {"iout_min_na": min(currents), "iout_max_na": max(currents)}
+
+
+def main():
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        deck = DECK.format(
+            vdd=os.environ["SIGNOFF_VDD"],
+            temp=os.environ["SIGNOFF_TEMP"],
+            header=os.environ["SIGNOFF_HEADER"],
+            netlist=os.environ["SIGNOFF_NETLIST"],
+            root=Path(__file__).resolve().parent.parent,
+        )
+    except KeyError as error:
+        print(f"iout: {error.args[0]} is not set", file=sys.stderr)
+        return 2
+    (folder / "iout.sp").write_text(deck)
+    run = subprocess.run(["ngspice", "-b", "iout.sp"], cwd=folder, capture_output=True, text=True, timeout=300)
+    (folder / "iout.log").write_text(run.stdout + run.stderr)
+    if run.returncode != 0:
+        print(f"iout: ngspice exited {run.returncode}", file=sys.stderr)
+        return 1
+    try:
+        reason, values = figures(measure.read_op(run.stdout))
+    except measure.MeasureError as error:
+        print(f"iout: {error}", file=sys.stderr)
+        return 1
+    if reason:
+        print(f"not started: {reason}")
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,44 @@
+majolica-bias v-to-i loop gain, broken at fb
+.include $ROOT/benches/loads.inc
+
+vrail rail 0 {vdd}
+rrail rail rail_l 10
+lrail rail_l vdd 1n
+
+* the top's blocks, with the v-to-i's fb wire opened for injection
+xcore vdd 0 vref_core pgc vb sc ref_core
+xstart vdd 0 vref_core pgc pb sc s startup
+xfol vdd 0 vref_core vref vref pb pc follower
+xvi vdd 0 vref_core fb s ng id pb pc vtoi
+xmir vdd 0 id pb pc iout0 iout1 iout2 iout3 dist_mirror
+vout0 iout0 iout0_d 0
+xload0 iout0_d iout0_d 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* voltage and current injection at the break
+vinj fb s dc 0 ac 1
+iinj 0 s dc 0 ac 0
+
+.nodeset v(vref_core)=0.228 v(vb)=0.84 v(pgc)={vdd-0.74} v(s)=0.228 v(vref)=0.228
+
+.control
+op
+echo op_vref_core = $&v(vref_core)
+echo op_vref = $&v(vref)
+echo op_s = $&v(s)
+echo op_iout0 = $&i(vout0)
+echo op_iout1 = $&@m.xload1.msky130_fd_pr__nfet_01v8[id]
+echo op_iout2 = $&@m.xload2.msky130_fd_pr__nfet_01v8[id]
+echo op_iout3 = $&@m.xload3.msky130_fd_pr__nfet_01v8[id]
+ac dec 20 1 100meg
+let tv = -v(s) / v(fb)
+alter vinj acmag=0
+alter iinj acmag=1
+ac dec 20 1 100meg
+let ix = -i(vinj)
+let ti = -(1 - ix) / ix
+let loop = (ac1.tv * ti - 1) / (ac1.tv + ti + 2)
+let loop_re = real(loop)
+let loop_im = imag(loop)
+wrdata loop.dat loop_re loop_im
+.endc
+.end

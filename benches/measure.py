@@ -1,0 +1,290 @@
+"""Figures of the majolica-bias benches, computed from what each deck writes.
+
+Each deck prints its operating point to run.log as `op_<name> = <value>` and
+writes its sweeps with wrdata. `python3 benches/measure.py BENCH` runs in the
+deck's run folder and prints the bench's figures as `name = number`.
+"""
+
+import math
+import re
+import sys
+from pathlib import Path
+
+IOUT_NOMINAL = 50e-9
+IOUT_WINDOW = 0.40
+VREF_WINDOW = 0.01
+FAIL_PCT = 100.0
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_op(log_text):
+    values = {}
+    for line in log_text.splitlines():
+        match = re.match(r"\s*op_(\w+)\s*=\s*(\S+)\s*$", line)
+        if match:
+            try:
+                values[match.group(1)] = float(match.group(2))
+            except ValueError as error:
+                raise MeasureError(f"unparsed operating point line: {line!r}") from error
+    return values
+
+
+def read_table(path, columns):
+    path = Path(path)
+    if not path.exists():
+        raise MeasureError(f"missing data file {path}")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        try:
+            fields = [float(x) for x in line.split()]
+        except ValueError as error:
+            raise MeasureError(f"{path}:{number}: unparsed line") from error
+        if len(fields) != 2 * columns:
+            raise MeasureError(f"{path}:{number}: expected {2 * columns} fields, got {len(fields)}")
+        rows.append(fields)
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: fewer than two points")
+    scale = [row[0] for row in rows]
+    return scale, [[row[2 * k + 1] for row in rows] for k in range(columns)]
+
+
+def started(op):
+    """Reason the circuit has not started, or None when it has."""
+    needed = ["vref_core", "vref", "iout0", "iout1", "iout2", "iout3"]
+    missing = [name for name in needed if name not in op]
+    if missing:
+        return "operating point lacks " + ", ".join(missing)
+    for k in range(4):
+        current = abs(op[f"iout{k}"])
+        if abs(current / IOUT_NOMINAL - 1) > IOUT_WINDOW:
+            return f"iout{k} = {current * 1e9:.2f} nA is outside 50 nA +-40%"
+    if op["vref_core"] <= 0 or abs(op["vref"] / op["vref_core"] - 1) > VREF_WINDOW:
+        return f"vref = {op['vref']:.4f} V is not within 1% of vref_core = {op['vref_core']:.4f} V"
+    return None
+
+
+def box_tc_ppm(temperatures, volts):
+    if len(temperatures) != len(volts) or len(volts) < 2:
+        raise MeasureError("tc needs matching temperature and voltage lists")
+    span = max(temperatures) - min(temperatures)
+    mean = sum(volts) / len(volts)
+    if span <= 0 or mean <= 0:
+        raise MeasureError("tc needs a temperature span and a positive mean")
+    return (max(volts) - min(volts)) / (mean * span) * 1e6
+
+
+def line_pct_per_v(supplies, volts):
+    if len(supplies) != len(volts) or len(volts) < 2:
+        raise MeasureError("line needs matching supply and voltage lists")
+    span = max(supplies) - min(supplies)
+    mean = sum(volts) / len(volts)
+    if span <= 0 or mean <= 0:
+        raise MeasureError("line needs a supply span and a positive mean")
+    return (max(volts) - min(volts)) / (mean * span) * 100
+
+
+def rejection_db(frequencies, pin, out, low=10.0, high=10e6):
+    """Worst rejection in the band, its frequency and the rejection at 100 Hz."""
+    points = [(f, p, o) for f, p, o in zip(frequencies, pin, out) if low * 0.999 <= f <= high * 1.001]
+    if len(points) < 2:
+        raise MeasureError("rejection needs points from 10 Hz to 10 MHz")
+    if points[0][0] > low * 1.001 or points[-1][0] < high * 0.999:
+        raise MeasureError("rejection sweep does not cover 10 Hz to 10 MHz")
+    values = []
+    for f, p, o in points:
+        if o <= 0 or p <= 0:
+            raise MeasureError(f"non-positive ripple magnitude at {f:g} Hz")
+        values.append((20 * math.log10(p / o), f))
+    worst, worst_f = min(values)
+    at_100 = min(values, key=lambda item: abs(math.log10(item[1] / 100.0)))
+    if abs(math.log10(at_100[1] / 100.0)) > 0.01:
+        raise MeasureError("rejection sweep has no point at 100 Hz")
+    return worst, worst_f, at_100[0]
+
+
+def settle_ms(times, volts, start=0.0, final_from=4.5e-3, final_to=5e-3, band=0.01):
+    """Time from the ramp's start to the last departure beyond the band around the final value."""
+    tail = [v for t, v in zip(times, volts) if final_from <= t <= final_to]
+    if len(tail) < 2:
+        raise MeasureError("settling needs samples in the final window")
+    final = sum(tail) / len(tail)
+    if final <= 0:
+        raise MeasureError("settling needs a positive final value")
+    last = None
+    for t, v in zip(times, volts):
+        if abs(v - final) > band * final:
+            last = t
+    if last is None:
+        return 0.0
+    index = times.index(last)
+    if index + 1 < len(times):
+        last = times[index + 1]
+    return (last - start) * 1e3
+
+
+def mean_between(times, values, low, high):
+    window = [v for t, v in zip(times, values) if low <= t <= high]
+    if len(window) < 2:
+        raise MeasureError("no samples in the averaging window")
+    # samples are not evenly spaced in a transient, so weight by time
+    pairs = [(t, v) for t, v in zip(times, values) if low <= t <= high]
+    area = 0.0
+    for (t0, v0), (t1, v1) in zip(pairs, pairs[1:]):
+        area += 0.5 * (v0 + v1) * (t1 - t0)
+    span = pairs[-1][0] - pairs[0][0]
+    if span <= 0:
+        raise MeasureError("averaging window has no span")
+    return area / span
+
+
+def error_pct(op):
+    missing = [name for name in ("vref_core", "vref", "iout0", "iout1", "iout2", "iout3") if name not in op]
+    if missing:
+        raise MeasureError("operating point lacks " + ", ".join(missing))
+    if op["vref_core"] <= 0:
+        return FAIL_PCT
+    errors = [abs(abs(op[f"iout{k}"]) / IOUT_NOMINAL - 1) for k in range(4)]
+    errors.append(abs(op["vref"] / op["vref_core"] - 1))
+    return max(errors) * 100
+
+
+def change_pct(values):
+    if len(values) < 2:
+        raise MeasureError("change needs at least two points")
+    centre = sum(values) / len(values)
+    if centre == 0:
+        raise MeasureError("change needs a non-zero mean")
+    return (max(values) - min(values)) / abs(centre) * 100
+
+
+def phase_margin(frequencies, real, imag):
+    """Phase margin in degrees at the first unity crossing of the loop gain."""
+    gains = [complex(r, i) for r, i in zip(real, imag)]
+    if len(gains) < 2:
+        raise MeasureError("loop gain needs points")
+    if abs(gains[0]) <= 1:
+        raise MeasureError("loop gain starts below unity")
+    for k in range(1, len(gains)):
+        if abs(gains[k]) <= 1 < abs(gains[k - 1]):
+            g0, g1 = math.log10(abs(gains[k - 1])), math.log10(abs(gains[k]))
+            share = g0 / (g0 - g1)
+            p0 = math.degrees(math.atan2(gains[k - 1].imag, gains[k - 1].real))
+            p1 = math.degrees(math.atan2(gains[k].imag, gains[k].real))
+            if p1 - p0 > 180:
+                p1 -= 360
+            elif p0 - p1 > 180:
+                p1 += 360
+            phase = p0 + share * (p1 - p0)
+            f0, f1 = math.log10(frequencies[k - 1]), math.log10(frequencies[k])
+            crossing = 10 ** (f0 + share * (f1 - f0))
+            margin = 180 + phase
+            while margin > 180:
+                margin -= 360
+            while margin <= -180:
+                margin += 360
+            return margin, crossing
+    raise MeasureError("loop gain never crosses unity")
+
+
+FAILING = {
+    "tc_ppm": 1e4,
+    "ls_pct_per_v": 1e3,
+    "psrr_min_db": 0.0,
+    "psrr_100hz_db": 0.0,
+    "iout_change_pct": 1e3,
+    "pm_deg": 0.0,
+}
+
+
+def report(figures, reason):
+    lines = []
+    if reason:
+        lines.append(f"not started: {reason}")
+        figures = {name: FAILING[name] for name in figures}
+    for name, value in figures.items():
+        lines.append(f"{name} = {value:.6g}")
+    return "\n".join(lines)
+
+
+def bench_top(op, folder):
+    times, (vref, supply) = read_table(folder / "top.dat", 2)
+    figures = {
+        "error_pct": error_pct(op),
+        "settle_ms": settle_ms(times, vref),
+        "idd_na": -mean_between(times, supply, 4e-3, 5e-3) * 1e9,
+    }
+    return "\n".join(f"{name} = {value:.6g}" for name, value in figures.items())
+
+
+def bench_tc(op, folder):
+    temperatures, (vref_core,) = read_table(folder / "tc.dat", 1)
+    return report({"tc_ppm": box_tc_ppm(temperatures, vref_core)}, started(op))
+
+
+def bench_line(op, folder):
+    supplies, (vref,) = read_table(folder / "line.dat", 1)
+    return report({"ls_pct_per_v": line_pct_per_v(supplies, vref)}, started(op))
+
+
+def bench_psrr(op, folder):
+    frequencies, (pin, out) = read_table(folder / "psrr.dat", 2)
+    worst, worst_f, at_100 = rejection_db(frequencies, pin, out)
+    text = report({"psrr_min_db": worst, "psrr_100hz_db": at_100}, started(op))
+    return text + f"\npsrr_worst_hz = {worst_f:.6g}"
+
+
+def bench_compliance(op, folder):
+    volts, (current,) = read_table(folder / "compliance.dat", 1)
+    window = [abs(i) for v, i in zip(volts, current) if 0.2 - 1e-6 <= v <= 1.4 + 1e-6]
+    return report({"iout_change_pct": change_pct(window)}, started(op))
+
+
+def bench_loop(op, folder):
+    frequencies, (real, imag) = read_table(folder / "loop.dat", 2)
+    margin, crossing = phase_margin(frequencies, real, imag)
+    text = report({"pm_deg": margin}, started(op))
+    return text + f"\nunity_hz = {crossing:.6g}"
+
+
+def bench_mismatch(op, folder):
+    reason = started(op)
+    if reason:
+        raise MeasureError(f"sample not started, no figure: {reason}")
+    return f"vref_mv = {op['vref_core'] * 1e3:.6g}"
+
+
+BENCHES = {
+    "top": bench_top,
+    "tc": bench_tc,
+    "line": bench_line,
+    "psrr": bench_psrr,
+    "compliance": bench_compliance,
+    "loop": bench_loop,
+    "mismatch": bench_mismatch,
+}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print("usage: measure.py " + "|".join(BENCHES), file=sys.stderr)
+        return 2
+    folder = Path.cwd()
+    log = folder / "run.log"
+    try:
+        if not log.exists():
+            raise MeasureError("missing run.log")
+        op = read_op(log.read_text(errors="replace"))
+        print(BENCHES[argv[1]](op, folder))
+    except MeasureError as error:
+        print(f"measure: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

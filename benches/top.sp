@@ -1,0 +1,75 @@
+majolica-bias power-up at 100 us ramp
+.include $ROOT/cells/majolica_bias.sp
+
+* rail through its source impedance
+vrail rail 0 pwl(0 0 100u {vdd})
+rrail rail rail_l 10
+lrail rail_l vdd 1n
+
+xdut vdd 0 vref iout0 iout1 iout2 iout3 majolica_bias
+
+* loads: next stages' bias diodes and the vref pin
+xload0 iout0 iout0 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xload1 iout1 iout1 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xload2 iout2 iout2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xload3 iout3 iout3 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcload vref 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+
+.control
+save v(vref) v(vdd) v(xdut.vref_core) v(xdut.s) v(xdut.pgc) v(xdut.vb) v(xdut.xcore.a) v(xdut.xcore.m67)
++ v(xdut.xstart.dis) v(xdut.xstart.y) i(vrail)
++ @m.xdut.xcore.xm2.msky130_fd_pr__nfet_03v3_nvt[id]
++ @m.xdut.xstart.xmsd.msky130_fd_pr__pfet_01v8[id] @m.xdut.xstart.xmsy.msky130_fd_pr__pfet_01v8[id]
++ @m.xdut.xstart.xmdu.msky130_fd_pr__pfet_01v8[id]
++ @m.xload0.msky130_fd_pr__nfet_01v8[id] @m.xload1.msky130_fd_pr__nfet_01v8[id]
++ @m.xload2.msky130_fd_pr__nfet_01v8[id] @m.xload3.msky130_fd_pr__nfet_01v8[id]
+tran 1u 5m 0 5u
+
+* operating point at 4.5 ms
+meas tran op_vref_core find v(xdut.vref_core) at=4.5m
+meas tran op_vref find v(vref) at=4.5m
+meas tran op_s find v(xdut.s) at=4.5m
+meas tran op_iout0 find @m.xload0.msky130_fd_pr__nfet_01v8[id] at=4.5m
+meas tran op_iout1 find @m.xload1.msky130_fd_pr__nfet_01v8[id] at=4.5m
+meas tran op_iout2 find @m.xload2.msky130_fd_pr__nfet_01v8[id] at=4.5m
+meas tran op_iout3 find @m.xload3.msky130_fd_pr__nfet_01v8[id] at=4.5m
+
+* start-up release: y falls, then dis rises
+meas tran release_core_ms when v(xdut.xstart.y)={vdd/2} fall=last
+meas tran release_ms when v(xdut.xstart.dis)={vdd/2} rise=1
+let release_core_ms = release_core_ms * 1e3
+let release_ms = release_ms * 1e3
+echo release_sense_ms = $&release_core_ms
+echo release_ms = $&release_ms
+
+* core headroom: every device's vds at 4.5 ms
+let vds_m1 = v(xdut.vref_core)
+let vds_m2 = v(xdut.xcore.a) - v(xdut.vref_core)
+let vds_m5 = v(xdut.pgc) - v(xdut.xcore.a)
+let vsd_m3 = v(vdd) - v(xdut.pgc)
+let vsd_m4 = v(vdd) - v(xdut.vb)
+let vds_m6 = v(xdut.vb) - v(xdut.xcore.m67)
+let vds_m7 = v(xdut.xcore.m67)
+meas tran core_vds_m1 find vds_m1 at=4.5m
+meas tran core_vds_m2 find vds_m2 at=4.5m
+meas tran core_vds_m5 find vds_m5 at=4.5m
+meas tran core_vsd_m3 find vsd_m3 at=4.5m
+meas tran core_vsd_m4 find vsd_m4 at=4.5m
+meas tran core_vds_m6 find vds_m6 at=4.5m
+meas tran core_vds_m7 find vds_m7 at=4.5m
+meas tran pair_na find @m.xdut.xcore.xm2.msky130_fd_pr__nfet_03v3_nvt[id] at=4.5m
+let pair_na = pair_na * 1e9
+echo pair_current_na = $&pair_na
+
+* start-up residual: stack, sense pull-up and latch pull-up
+let residual = abs(@m.xdut.xstart.xmsd.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xstart.xmsy.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xstart.xmdu.msky130_fd_pr__pfet_01v8[id])
+meas tran startup_residual avg residual from=4m to=5m
+let startup_residual_na = startup_residual * 1e9
+echo startup_residual_na = $&startup_residual_na
+
+echo vref_core_v = $&op_vref_core
+echo vref_v = $&op_vref
+echo s_v = $&op_s
+wrdata top.dat v(vref) i(vrail)
+.endc
+.end

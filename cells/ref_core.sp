@@ -1,0 +1,44 @@
+* self-current-biased subthreshold reference core
+.subckt ref_core VDD VSS VREF_CORE PGC VB SC
+
+* pair: native on top, thick-oxide diode below
+* ratio native/M1 sets the zero-TC point near 0.23 V
+xm2 a VSS VREF_CORE VSS sky130_fd_pr__nfet_03v3_nvt w=10 l=0.8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm1_0 VREF_CORE VREF_CORE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm1_1 VREF_CORE VREF_CORE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm1_2 VREF_CORE VREF_CORE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm1_3 VREF_CORE VREF_CORE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm1_4 VREF_CORE VREF_CORE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm1_5 VREF_CORE VREF_CORE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm1_6 VREF_CORE VREF_CORE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm1_7 VREF_CORE VREF_CORE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm1_8 VREF_CORE VREF_CORE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm1_9 VREF_CORE VREF_CORE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm1_10 VREF_CORE VREF_CORE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm1_11 VREF_CORE VREF_CORE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* cascode holds the native's drain at VB - VGS5
+xm5 PGC VB a VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* pmos mirror
+xm3 PGC PGC VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm4 VB PGC VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* cascode gate: M6 matches M5, so A sits near VGS7
+xm6 VB VB m67 VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm7 m67 m67 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* pair current copy for the start-up, two M1 units
+xmsc_0 SC VREF_CORE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmsc_1 SC VREF_CORE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* filter and bypass
+xcref VREF_CORE VSS sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xcpgc VDD PGC sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+
+* wire estimates
+cw_a a VSS 2f
+cw_vb VB VSS 3f
+cw_m67 m67 VSS 1f
+cw_sc SC VSS 2f
+.ends ref_core

@@ -1,0 +1,211 @@
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import iout  # noqa: E402
+import measure  # noqa: E402
+
+
+def started_op(**changes):
+    op = {"vref_core": 0.228, "vref": 0.2281, "s": 0.228,
+          "iout0": 47e-9, "iout1": 48e-9, "iout2": 49e-9, "iout3": 50e-9}
+    op.update(changes)
+    return op
+
+
+# tc: a linear 1 mV rise over 0 to 70 C on 250 mV is 57 ppm/C
+
+def test_tc_known_answer():
+    temps = [5.0 * k for k in range(15)]
+    volts = [0.250 + 0.001 * t / 70 for t in temps]
+    assert measure.box_tc_ppm(temps, volts) == pytest.approx(57.03, abs=0.05)
+
+
+def test_tc_falling_gives_the_same_box():
+    temps = [5.0 * k for k in range(15)]
+    volts = [0.251 - 0.001 * t / 70 for t in temps]
+    assert measure.box_tc_ppm(temps, volts) == pytest.approx(57.03, abs=0.05)
+
+
+def test_tc_rejects_a_flat_temperature_list():
+    with pytest.raises(measure.MeasureError):
+        measure.box_tc_ppm([27, 27], [0.25, 0.251])
+
+
+def test_line_known_answer():
+    supplies = [1.62 + 0.02 * k for k in range(19)]
+    volts = [0.228 + 0.0036 * (v - 1.62) / 0.36 for v in supplies]
+    # 3.6 mV over 0.36 V on a 229.8 mV mean
+    assert measure.line_pct_per_v(supplies, volts) == pytest.approx(4.351, abs=0.005)
+
+
+def sweep(worst_at):
+    freqs = [10 ** (1 + k / 20) for k in range(121)]
+    pin = [1.0] * len(freqs)
+    out = [0.01] * len(freqs)
+    index = min(range(len(freqs)), key=lambda k: abs(freqs[k] - worst_at))
+    out[index] = 0.05
+    return freqs, pin, out
+
+
+@pytest.mark.parametrize("worst_at", [30.0, 1e3, 3e6])
+def test_rejection_picks_the_worst_point_wherever_it_is(worst_at):
+    worst, frequency, at_100 = measure.rejection_db(*sweep(worst_at))
+    assert worst == pytest.approx(26.02, abs=0.01)
+    assert frequency == pytest.approx(worst_at, rel=0.07)
+    assert at_100 == pytest.approx(40.0, abs=1e-6)
+
+
+def test_rejection_sign_is_ripple_in_over_ripple_out():
+    freqs, pin, out = sweep(1e3)
+    worst, _, _ = measure.rejection_db(freqs, out, pin)
+    assert worst < 0
+
+
+def test_rejection_needs_the_whole_band():
+    freqs, pin, out = sweep(1e3)
+    with pytest.raises(measure.MeasureError):
+        measure.rejection_db(freqs[:60], pin[:60], out[:60])
+
+
+def test_settle_known_answer():
+    times = [k * 1e-5 for k in range(501)]
+    volts = [0.228 * min(1.0, t / 1.2e-3) for t in times]
+    assert measure.settle_ms(times, volts) == pytest.approx(1.19, abs=0.02)
+
+
+def test_settle_takes_the_last_departure():
+    times = [k * 1e-5 for k in range(501)]
+    volts = [0.228 * min(1.0, t / 0.5e-3) for t in times]
+    volts[300] = 0.228 * 1.05
+    assert measure.settle_ms(times, volts) == pytest.approx(3.01, abs=0.02)
+
+
+def test_mean_weights_uneven_steps():
+    times = [4e-3, 4.1e-3, 5e-3]
+    values = [-10e-9, -10e-9, -30e-9]
+    # trapezoids: 0.1 ms at 10 nA, 0.9 ms from 10 to 30 nA
+    assert measure.mean_between(times, values, 4e-3, 5e-3) == pytest.approx(-19e-9, rel=1e-6)
+
+
+@pytest.mark.parametrize("order", [[40e-9, 50e-9, 55e-9, 60e-9], [60e-9, 55e-9, 50e-9, 40e-9]])
+def test_error_pct_picks_the_worst_output(order):
+    op = started_op(**{f"iout{k}": value for k, value in enumerate(order)})
+    assert measure.error_pct(op) == pytest.approx(20.0, abs=1e-9)
+
+
+def test_error_pct_counts_vref():
+    op = started_op(vref=0.228 * 1.3)
+    assert measure.error_pct(op) == pytest.approx(30.0, abs=1e-6)
+
+
+def test_error_pct_needs_every_output():
+    op = started_op()
+    del op["iout2"]
+    with pytest.raises(measure.MeasureError):
+        measure.error_pct(op)
+
+
+def test_started_accepts_a_running_circuit():
+    assert measure.started(started_op()) is None
+
+
+@pytest.mark.parametrize("changes", [{"iout1": 1e-12}, {"iout3": 80e-9}, {"vref": 0.0}, {"vref_core": 0.0}])
+def test_started_refuses_a_dead_or_wrong_circuit(changes):
+    assert measure.started(started_op(**changes))
+
+
+def test_change_pct_known_answer():
+    assert measure.change_pct([49e-9, 50e-9, 51e-9]) == pytest.approx(4.0, abs=1e-9)
+
+
+def loop_gain(frequencies, dc_gain, poles):
+    values = []
+    for f in frequencies:
+        gain = dc_gain
+        for pole in poles:
+            gain /= 1 + 1j * f / pole
+        values.append(gain)
+    return values
+
+
+def expected_margin(dc_gain, poles):
+    low, high = 1.0, 1e9
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        if abs(loop_gain([middle], dc_gain, poles)[0]) > 1:
+            low = middle
+        else:
+            high = middle
+    return 180 - sum(math.degrees(math.atan(low / pole)) for pole in poles), low
+
+
+@pytest.mark.parametrize("poles", [[10.0, 20e3], [10.0, 2e3], [10.0, 1e5, 3e5]])
+def test_phase_margin_known_answer(poles):
+    freqs = [10 ** (k / 20) for k in range(161)]
+    gains = loop_gain(freqs, 1000.0, poles)
+    margin, crossing = measure.phase_margin(freqs, [g.real for g in gains], [g.imag for g in gains])
+    expected, unity = expected_margin(1000.0, poles)
+    assert margin == pytest.approx(expected, abs=1.0)
+    assert crossing == pytest.approx(unity, rel=0.03)
+
+
+def test_phase_margin_needs_a_crossing():
+    freqs = [10 ** (k / 20) for k in range(40)]
+    gains = loop_gain(freqs, 1000.0, [10.0])
+    with pytest.raises(measure.MeasureError):
+        measure.phase_margin(freqs, [g.real for g in gains], [g.imag for g in gains])
+
+
+def test_read_op_refuses_a_garbled_value():
+    with pytest.raises(measure.MeasureError):
+        measure.read_op("op_vref = 0.2x8\n")
+
+
+def test_read_table_refuses_a_missing_file(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(tmp_path / "tc.dat", 1)
+
+
+def test_read_table_refuses_a_short_row(tmp_path):
+    path = tmp_path / "tc.dat"
+    path.write_text("0 0.25\n5 0.2501\n10\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(path, 1)
+
+
+def test_bench_replaces_the_figure_when_not_started(tmp_path):
+    temps = [5.0 * k for k in range(15)]
+    (tmp_path / "tc.dat").write_text("".join(f"{t} {0.25 + t * 1e-5}\n" for t in temps))
+    text = measure.bench_tc(started_op(iout2=0.0), tmp_path)
+    assert "not started" in text
+    assert "tc_ppm = 10000" in text
+
+
+def test_mismatch_sample_that_did_not_start_gives_no_figure(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.bench_mismatch(started_op(vref_core=0.0, vref=0.0), tmp_path)
+
+
+def test_command_line_fails_without_run_log(tmp_path):
+    run = subprocess.run([sys.executable, str(ROOT / "benches" / "measure.py"), "tc"],
+                         cwd=tmp_path, capture_output=True, text=True)
+    assert run.returncode == 1
+
+
+@pytest.mark.parametrize("order", [[35e-9, 50e-9, 60e-9, 45e-9], [60e-9, 45e-9, 35e-9, 50e-9]])
+def test_iout_picks_lowest_and_highest(order):
+    reason, values = iout.figures(started_op(**{f"iout{k}": value for k, value in enumerate(order)}))
+    assert reason is None
+    assert values == {"iout_min_na": pytest.approx(35.0), "iout_max_na": pytest.approx(60.0)}
+
+
+def test_iout_fails_both_rows_when_not_started():
+    reason, values = iout.figures(started_op(iout0=0.0))
+    assert reason
+    assert values["iout_min_na"] < 30 and values["iout_max_na"] > 70
