@@ -7,7 +7,7 @@ lrail rail_l vdd 1n
 
 * the top's blocks, with the follower's fb wire opened for injection
 xcore vdd 0 vref_core pgc vb sc ref_core
-xstart vdd 0 vref_core pgc pb sc s startup
+xstart vdd 0 vref_core pgc vb pb sc s startup
 xfol vdd 0 vref_core vref fb pb pc follower
 xvi vdd 0 vref_core s s ng id pb pc vtoi
 xmir vdd 0 id pb pc iout0 iout1 iout2 iout3 dist_mirror

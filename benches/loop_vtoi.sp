@@ -7,7 +7,7 @@ lrail rail_l vdd 1n
 
 * the top's blocks, with the v-to-i's fb wire opened for injection
 xcore vdd 0 vref_core pgc vb sc ref_core
-xstart vdd 0 vref_core pgc pb sc s startup
+xstart vdd 0 vref_core pgc vb pb sc s startup
 xfol vdd 0 vref_core vref vref pb pc follower
 xvi vdd 0 vref_core fb s ng id pb pc vtoi
 xmir vdd 0 id pb pc iout0 iout1 iout2 iout3 dist_mirror

@@ -1,7 +1,7 @@
 * majolica-bias top
 .subckt majolica_bias VDD VSS VREF IOUT0 IOUT1 IOUT2 IOUT3
 xcore VDD VSS vref_core pgc vb sc ref_core
-xstart VDD VSS vref_core pgc pb sc s startup
+xstart VDD VSS vref_core pgc vb pb sc s startup
 xfol VDD VSS vref_core VREF VREF pb pc follower
 xvi VDD VSS vref_core s s ng id pb pc vtoi
 xmir VDD VSS id pb pc IOUT0 IOUT1 IOUT2 IOUT3 dist_mirror

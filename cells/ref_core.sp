@@ -28,13 +28,14 @@ xm4 VB PGC VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.
 xm6 VB VB m67 VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm7 m67 m67 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* pair current copy for the start-up, two M1 units
-xmsc_0 SC VREF_CORE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmsc_1 SC VREF_CORE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* pair current copy for the start-up, small, since its gate-drain overlap couples the start-up's sense node into vref_core
+xmsc SC VREF_CORE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* filter and bypass
+* grounded filters on the vss-referenced nodes, bypass to vdd on the pmos gate line
 xcref VREF_CORE VSS sky130_fd_pr__cap_mim_m3_1 w=11 l=11
-xcpgc VDD PGC sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xca a VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcvb VB VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcpgc VDD PGC sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 
 * wire estimates
 cw_a a VSS 2f
