@@ -1,7 +1,9 @@
 """Output currents at one supply and temperature, with the resistor's body factor at that temperature.
 
 The row sets its own temperatures, so the corner's tj does not follow; this
-bench writes .param tj from SIGNOFF_TEMP after the header instead.
+bench writes .param tj from SIGNOFF_TEMP after the header instead. signoff
+hands over the netlist of the vtoi, which holds the resistor; the other
+blocks are read from their schematics.
 """
 
 import os
@@ -16,6 +18,10 @@ DECK = """majolica-bias output currents at {vdd} V, {temp} C
 .include {header}
 .param tj={temp}
 .include {netlist}
+.include {root}/cells/ref_core.sp
+.include {root}/cells/startup.sp
+.include {root}/cells/follower.sp
+.include {root}/cells/dist_mirror.sp
 .include {root}/cells/majolica_bias.sp
 .include {root}/benches/loads.inc
 .include {root}/benches/started.inc

@@ -9,8 +9,8 @@ lrail rail_l vdd 1n
 xcore vdd 0 vref_core pgc vb sc ref_core
 xstart vdd 0 vref_core pgc vb pb sc s startup
 xfol vdd 0 vref_core vref vref pb pc follower
-xvi vdd 0 vref_core fb s ng id pb pc vtoi
-xmir vdd 0 id pb pc iout0 iout1 iout2 iout3 dist_mirror
+xvi vdd 0 vref_core fb s ng pb pb pc vtoi
+xmir vdd 0 pb pb pc iout0 iout1 iout2 iout3 dist_mirror
 vout0 iout0 iout0_d 0
 xload0 iout0_d iout0_d 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 

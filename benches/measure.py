@@ -1,11 +1,13 @@
 """Figures of the majolica-bias benches, computed from what each deck writes.
 
 Each deck prints its operating point to run.log as `op_<name> = <value>` and
-writes its sweeps with wrdata. `python3 benches/measure.py BENCH` runs in the
-deck's run folder and prints the bench's figures as `name = number`.
+writes its sweeps with wrdata. `python3 benches/measure.py BENCH` reads the
+run folder named by SIGNOFF_DIR (or the current folder) and prints the
+bench's figures as `name = number`.
 """
 
 import math
+import os
 import re
 import sys
 from pathlib import Path
@@ -273,7 +275,7 @@ def main(argv):
     if len(argv) != 2 or argv[1] not in BENCHES:
         print("usage: measure.py " + "|".join(BENCHES), file=sys.stderr)
         return 2
-    folder = Path.cwd()
+    folder = Path(os.environ.get("SIGNOFF_DIR") or Path.cwd())
     log = folder / "run.log"
     try:
         if not log.exists():

@@ -19,7 +19,9 @@ echo op_iout0 = $&i(vout0)
 echo op_iout1 = $&@m.xload1.msky130_fd_pr__nfet_01v8[id]
 echo op_iout2 = $&@m.xload2.msky130_fd_pr__nfet_01v8[id]
 echo op_iout3 = $&@m.xload3.msky130_fd_pr__nfet_01v8[id]
-echo core_vds_m2 = $&(v(xdut.xcore.a) - v(xdut.vref_core))
-echo core_vds_m5 = $&(v(xdut.pgc) - v(xdut.xcore.a))
+let core_vds_m2 = v(xdut.xcore.a) - v(xdut.vref_core)
+let core_vds_m5 = v(xdut.pgc) - v(xdut.xcore.a)
+echo core_vds_m2 = $&core_vds_m2
+echo core_vds_m5 = $&core_vds_m5
 .endc
 .end

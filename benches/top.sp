@@ -19,7 +19,7 @@ xcload vref 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 save v(vref) v(vdd) v(xdut.vref_core) v(xdut.s) v(xdut.pgc) v(xdut.vb) v(xdut.xcore.a) v(xdut.xcore.m67)
 + v(xdut.xstart.dis) v(xdut.xstart.y) i(vrail)
 + @m.xdut.xcore.xm2.msky130_fd_pr__nfet_03v3_nvt[id]
-+ @m.xdut.xstart.xmsd.msky130_fd_pr__pfet_01v8[id] @m.xdut.xstart.xmsy.msky130_fd_pr__pfet_01v8[id]
++ @m.xdut.xstart.xmsd.msky130_fd_pr__pfet_01v8[id] @m.xdut.xstart.xmsy_1.msky130_fd_pr__pfet_01v8[id]
 + @m.xdut.xstart.xmdu.msky130_fd_pr__pfet_01v8[id]
 + @m.xload0.msky130_fd_pr__nfet_01v8[id] @m.xload1.msky130_fd_pr__nfet_01v8[id]
 + @m.xload2.msky130_fd_pr__nfet_01v8[id] @m.xload3.msky130_fd_pr__nfet_01v8[id]
@@ -35,11 +35,11 @@ meas tran op_iout2 find @m.xload2.msky130_fd_pr__nfet_01v8[id] at=4.5m
 meas tran op_iout3 find @m.xload3.msky130_fd_pr__nfet_01v8[id] at=4.5m
 
 * start-up release: y falls, then dis rises
-meas tran release_core_ms when v(xdut.xstart.y)={vdd/2} fall=last
-meas tran release_ms when v(xdut.xstart.dis)={vdd/2} rise=1
-let release_core_ms = release_core_ms * 1e3
-let release_ms = release_ms * 1e3
-echo release_sense_ms = $&release_core_ms
+meas tran sense_fall when v(xdut.xstart.y)={vdd/2} fall=last
+meas tran dis_rise when v(xdut.xstart.dis)={vdd/2} rise=1
+let release_sense_ms = sense_fall * 1e3
+let release_ms = dis_rise * 1e3
+echo release_sense_ms = $&release_sense_ms
 echo release_ms = $&release_ms
 
 * core headroom: every device's vds at 4.5 ms
@@ -57,12 +57,12 @@ meas tran core_vsd_m3 find vsd_m3 at=4.5m
 meas tran core_vsd_m4 find vsd_m4 at=4.5m
 meas tran core_vds_m6 find vds_m6 at=4.5m
 meas tran core_vds_m7 find vds_m7 at=4.5m
-meas tran pair_na find @m.xdut.xcore.xm2.msky130_fd_pr__nfet_03v3_nvt[id] at=4.5m
-let pair_na = pair_na * 1e9
+meas tran pair_current find @m.xdut.xcore.xm2.msky130_fd_pr__nfet_03v3_nvt[id] at=4.5m
+let pair_na = pair_current * 1e9
 echo pair_current_na = $&pair_na
 
 * start-up residual: stack, sense pull-up and latch pull-up
-let residual = abs(@m.xdut.xstart.xmsd.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xstart.xmsy.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xstart.xmdu.msky130_fd_pr__pfet_01v8[id])
+let residual = abs(@m.xdut.xstart.xmsd.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xstart.xmsy_1.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xstart.xmdu.msky130_fd_pr__pfet_01v8[id])
 meas tran startup_residual avg residual from=4m to=5m
 let startup_residual_na = startup_residual * 1e9
 echo startup_residual_na = $&startup_residual_na

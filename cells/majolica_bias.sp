@@ -3,6 +3,7 @@
 xcore VDD VSS vref_core pgc vb sc ref_core
 xstart VDD VSS vref_core pgc vb pb sc s startup
 xfol VDD VSS vref_core VREF VREF pb pc follower
-xvi VDD VSS vref_core s s ng id pb pc vtoi
-xmir VDD VSS id pb pc IOUT0 IOUT1 IOUT2 IOUT3 dist_mirror
+* the distribution input diode closes here: the pass device's drain, id, is pb
+xvi VDD VSS vref_core s s ng pb pb pc vtoi
+xmir VDD VSS pb pb pc IOUT0 IOUT1 IOUT2 IOUT3 dist_mirror
 .ends majolica_bias

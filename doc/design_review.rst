@@ -1,0 +1,144 @@
+Design review
+=============
+
+The plan was reviewed once before design work, by readers who had only the
+requirements and the plan. A second reading of the plan raised three more
+cases. Each finding below names the failing case, what was done about it and
+the bench or test that now covers it. Figures quoted here come from the runs
+named in the README's results table.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 32 30 24
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix or reason for none
+     - Covered by
+   * - R1
+     - blocker
+     - The pair fed from a mirror copy of its own current needs a loop gain of
+       exactly one, which mismatch breaks: the current dies or the mirror goes
+       triode and the native hangs from VDD again.
+     - The core follows the self-current-biased arrangement: M3 is a diode in
+       the pair's own branch above the cascode M5, and M4 copies M3 into the
+       stacked diodes M6 and M7 that set VB. M6 matches M5, so A sits near the
+       VGS of M7, at least 0.1 V above VREF_CORE.
+     - top bench at tt prints VDS or VSD of every core device
+       (core_vds_m1 to core_vds_m7); the mismatch bench prints VDS of M2 and
+       M5 in every sample.
+   * - R2
+     - major
+     - A VREF_CORE of 0.45 to 0.55 V needs a pair ratio near 1e7 with the
+       kit's cards.
+     - VREF_CORE is about 0.228 V at tt. The native nfet_03v3_nvt (10/0.8)
+       over twelve nfet_g5v0d10v5 units (10/0.5) puts the zero-TC point there,
+       with about 1.2 nA in the pair at tt.
+     - top bench prints vref_core_v and pair_current_na; tc row at every
+       corner.
+   * - R3
+     - major
+     - Grounded capacitance on PGC holds it still while VDD moves, so every
+       core PMOS injects ripple into the pair.
+     - PGC is bypassed to VDD with cap_mim_m3_1, and grounded MIM goes only
+       on VREF_CORE, A and VB. The OTA input pairs sit in n-wells tied to
+       their common source.
+     - psrr bench prints pgc_follow_10hz, pgc_follow_1khz and
+       pgc_follow_100khz and the frequency of the worst point.
+   * - R4
+     - major
+     - An AC or DC deck whose operating point fell into the zero-current state
+       reads a passing rejection; the TC formula lacked its factor 1e6.
+     - Every AC and DC deck prints its operating point, and measure.py
+       replaces the figure with a failing value, saying why, unless every IOUT
+       is within 40% of 50 nA and VREF within 1% of VREF_CORE. The TC is
+       (max - min)/(mean x 70 K) x 1e6.
+     - tests/test_measure.py: a linear 1 mV rise over 0 to 70 C on 250 mV
+       gives 57 ppm/C, and a bench fed a dead operating point prints the
+       failing value. The psrr deck on a copy without the kick devices is
+       listed as pending.
+   * - R5
+     - minor
+     - Top nets named like the ports merged VREF_CORE with VREF and the two
+       OTAs' inputs.
+     - The core's output port is VREF_CORE and the top names its nets
+       vref_core, vref and s.
+     - top bench prints vref_core_v, vref_v and s_v as distinct nodes.
+   * - R6
+     - blocker
+     - ngspice drops res_xhigh_po's body temperature coefficient, so IOUT
+       reads about 55 nA where silicon reaches 72 to 75 nA at ss, 70 C,
+       res low.
+     - I_R is centred at 47.5 nA, and the vtoi scales its resistor's length
+       with the card's body polynomial through the parameter tj. The iout
+       bench writes tj from each run's temperature.
+     - tests/test_resistor_factor.py holds the factor to the card at 0 and
+       70 C, res low and res high, within 1%; iout rows at every corner.
+   * - R7
+     - major
+     - A pfet_01v8 at nanoamps needs 0.85 to 0.9 V of VSG at sf, 0 C, so the
+       planned headroom did not close, and sf was in no corner.
+     - Headroom was carried with the cards' VSG. The distribution input is a
+       diode at its cascode's drain. sf_cold is a locked corner.
+     - every row runs at sf_cold; ``make headroom`` sweeps the supply at ss
+       and sf at 0 C and prints the lowest supply that holds VREF and every
+       IOUT within 1% of their 1.8 V values.
+   * - R8
+     - major
+     - A start-up released on currents its own kicks force lets go before Cf
+       is charged, and a V-to-I fed from the buffered VREF makes the charge-up
+       regenerative.
+     - The V-to-I takes VREF_CORE. The core kick is gated off by a detector
+       on VB and the bias-loop kick has its source on S, so both fade once
+       their loops are up. The stack is released on the pair current copy SC
+       and on S together, neither of which a kick can force, and once.
+     - top bench prints release_sense_ms and release_ms at every corner.
+   * - R9
+     - major
+     - A stuck start-up costs about 6% of IOUT and passes every row; a stack
+       sized for sf at 0 C draws a hundred times more at tt.
+     - The stack is a replica of the core pair, so its current tracks the
+       pair's, and a series PMOS breaks it on release.
+     - top bench prints startup_residual_na. The planted faults (a disable
+       driven from VDD, Cf typed as 100 pF) are pending.
+   * - R10
+     - minor
+     - R sized in drawn squares came out 22% high.
+     - R is sized from the card's effective width.
+     - function_tt; iout rows at tt.
+
+Second reading
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 30 25
+
+   * - Case
+     - Failing case
+     - Fix or reason for none
+     - Covered by
+   * - 1
+     - The specification sets TC, line sensitivity and rejection on the
+       extracted core, yet the locked rows run on schematics, so layout
+       coupling into VREF_CORE would go unseen.
+     - Not built yet: the drawn core and follower come with their analog
+       configurations, which must carry tc, line and psrr rows at every
+       corner on the extracted netlists.
+     - listed in signoff/pending.
+   * - 2
+     - The start-up had no port from the V-to-I, so a design keeping to the
+       ports would release the bias loop on SD, which its own kick forces.
+     - The start-up takes S and releases on a copy of the pair current in
+       series with a device gated by S. The SD tap was dropped.
+     - top bench release times at every corner.
+   * - 3
+     - A mismatch deck whose samples all fail to start prints one constant
+       value, so sigma is zero and the row passes.
+     - A sample that did not start ends with an error and no figure, so the
+       row fails on the missing sample.
+     - tests/test_measure.py (mismatch sample that did not start).
