@@ -70,9 +70,10 @@ xmpcn pcn pcn VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps
 xmpck PC pcn VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * w/l about 1/140 of a cascode, for a unit vsd of 0.15 to 0.24 V over corners
 * split in three because the pfet bins stop at l = 20, so the upper two run in triode
-xmpcd_0 pcd1 PC VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmpcd_1 pcd2 PC pcd1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmpcd_2 PC PC pcd2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* w = 0.5, since the w = 0.42, l = 20 bin has a negative pclm at ss and stops the simulation
+xmpcd_0 pcd1 PC VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmpcd_1 pcd2 PC pcd1 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmpcd_2 PC PC pcd2 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * bypass to vdd, about 0.2 pF each
 xcpb VDD PB sky130_fd_pr__cap_mim_m3_1 w=10 l=10

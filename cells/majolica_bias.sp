@@ -1,7 +1,7 @@
 * majolica-bias top
 .subckt majolica_bias VDD VSS VREF IOUT0 IOUT1 IOUT2 IOUT3
-xcore VDD VSS vref_core pgc vb sc ref_core
-xstart VDD VSS vref_core pgc vb pb sc s startup
+xcore VDD VSS vref_core pgc vb ref_core
+xstart VDD VSS vref_core pgc vb pb s startup
 xfol VDD VSS vref_core VREF VREF pb pc follower
 * the distribution input diode closes here: the pass device's drain, id, is pb
 xvi VDD VSS vref_core s s ng pb pb pc vtoi

@@ -1,5 +1,5 @@
 * self-current-biased subthreshold reference core
-.subckt ref_core VDD VSS VREF_CORE PGC VB SC
+.subckt ref_core VDD VSS VREF_CORE PGC VB
 
 * pair: native on top, thick-oxide diode below
 * ratio native/M1 sets the zero-TC point near 0.23 V
@@ -28,9 +28,6 @@ xm4 VB PGC VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.
 xm6 VB VB m67 VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm7 m67 m67 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* pair current copy for the start-up, small, since its gate-drain overlap couples the start-up's sense node into vref_core
-xmsc SC VREF_CORE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
 * grounded filters on the vss-referenced nodes, bypass to vdd on the pmos gate line
 xcref VREF_CORE VSS sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 xca a VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
@@ -41,5 +38,4 @@ xcpgc VDD PGC sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 cw_a a VSS 2f
 cw_vb VB VSS 3f
 cw_m67 m67 VSS 1f
-cw_sc SC VSS 2f
 .ends ref_core

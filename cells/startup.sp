@@ -1,5 +1,5 @@
-* diode-stack start-up, released on the pair current and on the v-to-i's regulated node
-.subckt startup VDD VSS VREF_CORE PGC VB PB SC S
+* diode-stack start-up, released on the pair's output and on the v-to-i's regulated node
+.subckt startup VDD VSS VREF_CORE PGC VB PB S
 
 * stack: pmos diode, disable switch, natives over thick-oxide diodes
 * the natives and their diodes replicate the core pair, so the stack current
@@ -45,17 +45,19 @@ xmkx PGC VBN kc VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 p
 xmvp VBN g1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmvn VBN VB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* bias loop kick at pb, 3 diode copies, its source on s, so it fades about 700 x once i_r flows
-xmkb_0 PB K S VSS sky130_fd_pr__nfet_g5v0d10v5 w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xmkb_1 PB K S VSS sky130_fd_pr__nfet_g5v0d10v5 w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xmkb_2 PB K S VSS sky130_fd_pr__nfet_g5v0d10v5 w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
+* bias loop kick at pb, low-vt so it pulls tens of nanoamps at ss and 0 C against the
+* mirror's gate capacitance, its source on s, so it fades about 700 x once i_r flows
+xmkb_0 PB K S VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmkb_1 PB K S VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmkb_2 PB K S VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmkb_3 PB K S VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* sense: y falls once the pair current and s are both up
-* y's pull-up is about 1/2000 of the stack, so the chain wins at about a quarter of its final current
-xmsy_0 Y g1 ym VDD sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmsy_1 ym g1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmss_0 Y S SC VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmss_1 Y S SC VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* sense: y falls once vref_core and s are both up, which no kick can force
+* low-vt pair so it carries hundreds of picoamps at ss and 0 C, against a pull-up of 1/128 of the stack
+xmsy_0 Y g1 ym VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmsy_1 ym g1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmss Y S sn VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmsc sn VREF_CORE VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * release latch: dis is held low by a stack copy until y falls
 xmdu DIS Y VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -63,7 +65,7 @@ xmdd DIS K VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.5
 
 * power-on state: y rides up with the rail while dis stays down, so every rising
 * edge of the rail, the first one and the one after a brown-out, re-arms the kick
-xcy VDD Y sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+xcy VDD Y sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xcdis DIS VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
 * wire estimates
@@ -73,5 +75,6 @@ cw_k K VSS 4f
 cw_kc kc VSS 1f
 cw_vbn VBN VSS 1f
 cw_y Y VSS 2f
+cw_sn sn VSS 1f
 cw_dis DIS VSS 1f
 .ends startup
