@@ -164,6 +164,27 @@ def change_pct(values):
     return (max(values) - min(values)) / abs(centre) * 100
 
 
+def lowest_supply(supplies, series, reference=1.8, band=0.01):
+    """Lowest supply from which every series stays within the band of its value at the reference supply."""
+    points = sorted(zip(supplies, *series))
+    if len(points) < 2:
+        raise MeasureError("headroom needs a supply sweep")
+    at_reference = min(points, key=lambda row: abs(row[0] - reference))
+    if abs(at_reference[0] - reference) > 1e-3:
+        raise MeasureError("headroom sweep has no point at the reference supply")
+    lowest = None
+    for row in reversed(points):
+        if row[0] > reference and lowest is None:
+            continue
+        inside = all(abs(value - ref) <= band * abs(ref) for value, ref in zip(row[1:], at_reference[1:]))
+        if not inside:
+            break
+        lowest = row[0]
+    if lowest is None:
+        raise MeasureError("no supply holds the band")
+    return lowest
+
+
 def phase_margin(frequencies, real, imag):
     """Phase margin in degrees at the first unity crossing of the loop gain."""
     gains = [complex(r, i) for r, i in zip(real, imag)]
@@ -253,6 +274,12 @@ def bench_loop(op, folder):
     return text + f"\nunity_hz = {crossing:.6g}"
 
 
+def bench_headroom(op, folder):
+    supplies, series = read_table(folder / "headroom.dat", 5)
+    text = report({}, started(op))
+    return text + f"\nlowest_supply_v = {lowest_supply(supplies, series):.6g}"
+
+
 def bench_mismatch(op, folder):
     reason = started(op)
     if reason:
@@ -268,6 +295,7 @@ BENCHES = {
     "compliance": bench_compliance,
     "loop": bench_loop,
     "mismatch": bench_mismatch,
+    "headroom": bench_headroom,
 }
 
 

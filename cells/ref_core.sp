@@ -2,7 +2,7 @@
 .subckt ref_core VDD VSS VREF_CORE PGC VB
 
 * pair: native on top, thick-oxide diode below
-* ratio native/M1 sets the zero-TC point near 0.23 V
+* sixteen M1 units against one native put the zero-TC point near 0.224 V
 xm2 a VSS VREF_CORE VSS sky130_fd_pr__nfet_03v3_nvt w=10 l=0.8 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xm1_0 VREF_CORE VREF_CORE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xm1_1 VREF_CORE VREF_CORE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -16,6 +16,10 @@ xm1_8 VREF_CORE VREF_CORE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9
 xm1_9 VREF_CORE VREF_CORE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xm1_10 VREF_CORE VREF_CORE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xm1_11 VREF_CORE VREF_CORE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm1_12 VREF_CORE VREF_CORE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm1_13 VREF_CORE VREF_CORE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm1_14 VREF_CORE VREF_CORE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm1_15 VREF_CORE VREF_CORE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * cascode holds the native's drain at VB - VGS5
 xm5 PGC VB a VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -1,6 +1,6 @@
 .subckt vtoi VDD VSS IN FB S NG ID PB PC
-* 47.5 nA at 0.228 V and 27 C, in four equal segments
-.param lseg=163.5
+* 47.5 nA at 0.224 V and 27 C, in four equal segments
+.param lseg=160.5
 
 * tail, 2 units with cascodes
 xmt_0 tail PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58

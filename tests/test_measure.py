@@ -209,3 +209,22 @@ def test_iout_fails_both_rows_when_not_started():
     reason, values = iout.figures(started_op(iout0=0.0))
     assert reason
     assert values["iout_min_na"] < 30 and values["iout_max_na"] > 70
+
+
+def test_lowest_supply_known_answer():
+    supplies = [1.4 + 0.01 * k for k in range(59)]
+    vref = [0.228 if v >= 1.5199 else 0.20 for v in supplies]
+    iout = [47e-9 if v >= 1.5499 else 40e-9 for v in supplies]
+    assert measure.lowest_supply(supplies, [vref, iout]) == pytest.approx(1.55)
+
+
+def test_lowest_supply_stops_at_the_first_miss_from_the_top():
+    supplies = [1.4 + 0.01 * k for k in range(59)]
+    vref = [0.228] * len(supplies)
+    vref[20] = 0.10
+    assert measure.lowest_supply(list(reversed(supplies)), [list(reversed(vref))]) == pytest.approx(1.61)
+
+
+def test_lowest_supply_needs_the_reference_point():
+    with pytest.raises(measure.MeasureError):
+        measure.lowest_supply([1.4, 1.5, 1.6], [[0.2, 0.2, 0.2]])

@@ -1,0 +1,26 @@
+majolica-bias supply sweep down to 1.4 V
+.include $ROOT/cells/majolica_bias.sp
+.include $ROOT/benches/loads.inc
+.include $ROOT/benches/started.inc
+
+vrail rail 0 {vdd}
+rrail rail rail_l 10
+lrail rail_l vdd 1n
+xdut vdd 0 vref iout0 iout1 iout2 iout3 majolica_bias
+vout0 iout0 iout0_d 0
+xload0 iout0_d iout0_d 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+.control
+op
+echo op_vref_core = $&v(xdut.vref_core)
+echo op_vref = $&v(vref)
+echo op_s = $&v(xdut.s)
+echo op_iout0 = $&i(vout0)
+echo op_iout1 = $&@m.xload1.msky130_fd_pr__nfet_01v8[id]
+echo op_iout2 = $&@m.xload2.msky130_fd_pr__nfet_01v8[id]
+echo op_iout3 = $&@m.xload3.msky130_fd_pr__nfet_01v8[id]
+save v(vref) i(vout0) @m.xload1.msky130_fd_pr__nfet_01v8[id] @m.xload2.msky130_fd_pr__nfet_01v8[id] @m.xload3.msky130_fd_pr__nfet_01v8[id]
+dc vrail 1.98 1.4 -0.01
+wrdata headroom.dat v(vref) i(vout0) @m.xload1.msky130_fd_pr__nfet_01v8[id] @m.xload2.msky130_fd_pr__nfet_01v8[id] @m.xload3.msky130_fd_pr__nfet_01v8[id]
+.endc
+.end
