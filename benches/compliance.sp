@@ -1,7 +1,6 @@
 majolica-bias iout0 held from 0.2 to 1.4 V
 .include $ROOT/cells/majolica_bias.sp
 .include $ROOT/benches/loads.inc
-.include $ROOT/benches/started.inc
 
 vrail rail 0 {vdd}
 rrail rail rail_l 10
@@ -11,6 +10,8 @@ xdut vdd 0 vref iout0 iout1 iout2 iout3 majolica_bias
 vout0 iout0 0 0.7
 
 .control
+* operating point from a power-up of the whole circuit, so only a working start-up gives one
+optran 0 0 0 10u 4m 0
 op
 echo op_vref_core = $&v(xdut.vref_core)
 echo op_vref = $&v(vref)

@@ -24,7 +24,6 @@ DECK = """majolica-bias output currents at {vdd} V, {temp} C
 .include {root}/cells/dist_mirror.sp
 .include {root}/cells/majolica_bias.sp
 .include {root}/benches/loads.inc
-.include {root}/benches/started.inc
 
 vrail rail 0 {{vdd}}
 rrail rail rail_l 10
@@ -34,6 +33,8 @@ vout0 iout0 iout0_d 0
 xload0 iout0_d iout0_d 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .control
+* operating point from a power-up of the whole circuit, so only a working start-up gives one
+optran 0 0 0 10u 4m 0
 op
 echo op_vref_core = $&v(xdut.vref_core)
 echo op_vref = $&v(vref)

@@ -1,7 +1,6 @@
 majolica-bias vref from 1.62 to 1.98 V
 .include $ROOT/cells/majolica_bias.sp
 .include $ROOT/benches/loads.inc
-.include $ROOT/benches/started.inc
 
 vrail rail 0 {vdd}
 rrail rail rail_l 10
@@ -11,6 +10,8 @@ vout0 iout0 iout0_d 0
 xload0 iout0_d iout0_d 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .control
+* operating point from a power-up of the whole circuit, so only a working start-up gives one
+optran 0 0 0 10u 4m 0
 op
 echo op_vref_core = $&v(xdut.vref_core)
 echo op_vref = $&v(vref)

@@ -18,15 +18,10 @@ xload0 iout0_d iout0_d 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.
 vinj fb s dc 0 ac 1
 iinj 0 s dc 0 ac 0
 
-.nodeset v(vref_core)=0.228 v(vb)=0.84 v(pgc)={vdd-0.74} v(s)=0.228 v(vref)=0.228 v(fb)=0.228
-.nodeset v(xcore.a)=0.42 v(xcore.m67)=0.42
-.nodeset v(pb)={vdd-1.0} v(pc)={vdd-1.12} v(ng)=0.7
-.nodeset v(xmir.min)={vdd-0.18} v(xmir.mout0)={vdd-0.18} v(xmir.mout1)={vdd-0.18}
-.nodeset v(xmir.mout2)={vdd-0.18} v(xmir.mout3)={vdd-0.18}
-.nodeset v(xvi.cs)=1.1 v(xvi.tail)={vdd-0.18} v(xfol.common)=1.1
-.nodeset v(xstart.dis)={vdd} v(xstart.y)=0 v(xstart.k)=0 v(xstart.vbn)=0
 
 .control
+* operating point from a power-up of the whole circuit, so only a working start-up gives one
+optran 0 0 0 10u 4m 0
 op
 echo op_vref_core = $&v(vref_core)
 echo op_vref = $&v(vref)
