@@ -1,0 +1,102 @@
+Design failures
+===============
+
+Each failure met while the first cut was built, with its cause and the fix
+that now stands in the netlist. The runs named are plain ngspice runs of the
+blocks, or ``signoff sim`` and ``signoff run`` on signoff/majolica.toml.
+
+Start-up never released at slow corners
+---------------------------------------
+
+The sense node Y of the first start-up was pulled up by a copy of the stack
+current about as large as what the sense chain could sink, so at ss, 0 C and
+at fs, 0 C it never fell. Cause: the trip ratio was set near one. Fix: the
+pull-up was made a small fraction of the stack, and the release later moved
+to the low-Vt sense pair described below.
+
+A pfet_01v8 bin stops the simulation at ss
+------------------------------------------
+
+pfet_01v8 at w = 0.42 um, l = 20 um has a negative pclm in the ss card, which
+is fatal in BSIM4. It first appeared in the start-up's sense pull-up, and
+again in the distribution's PC diode stack, where it made every DC bench at
+ss_cold fall back to a dead operating point. Fix: w = 1 um, l = 8 um in the
+start-up, and w = 0.5 um, l = 20 um in the PC diode stack.
+
+Start-up released before the core had started
+---------------------------------------------
+
+With large sense devices on Y, the coupling capacitor to VDD lifted Y to only
+about 60% of the rail at power-up. The latch PMOS then won against its
+stack-copy pull-down and disabled the stack at 0.1 ms, before VREF_CORE had
+moved. Cause: Y's own junction capacitance against a small coupling
+capacitor. Fix: small sense devices, a long latch PMOS (w = 1 um, l = 8 um)
+that needs Y well below the rail to turn on.
+
+Core kick quenched itself
+-------------------------
+
+A core kick with its source on VREF_CORE charged VREF_CORE with its own
+current, faded at about 0.1 V and left VB near zero, so the core took 3 ms to
+start at ss, 0 C. Fix: the kick sinks from PGC to VSS through a switch that a
+detector on VB opens once VB has come up.
+
+A live kick moved VREF_CORE by 1.2%
+-----------------------------------
+
+While the stack kicked PGC, M4 carried the extra current into VB, which
+raised A by about 80 mV, and the native's drain-induced barrier lowering moved
+VREF_CORE by 2.7 mV at tt. The start-up row then waited for the release.
+Fix: the VB detector removes the kick as soon as VB is up, well before the
+release.
+
+Slow start at ss, 0 C
+---------------------
+
+A replica stack carrying about 1.4 times the pair current gave a kick of a
+few tens of picoamps at ss, 0 C, against 0.5 pF of PGC bypass and VB filter.
+Fix: the replica stack was made about ten times the pair current (eight
+natives over ten thick-oxide diodes) and the PGC bypass reduced to 8 x 8 um.
+
+Bias loop did not start at ss, 0 C
+----------------------------------
+
+The bias-loop kick, a stack copy with its source on S, gave about 0.5 nA at
+ss, 0 C against some 4 pF of mirror gate capacitance on PB, so PC never left
+VDD within 5 ms. Fix: four low-Vt devices (nfet_01v8_lvt, 10/0.5) at the same
+gate voltage, which pull tens of nanoamps there and still fade once S is up.
+
+Release sense too weak at ss, 0 C
+---------------------------------
+
+A sense chain sized as a fraction of M1 sank a few picoamps at ss, 0 C, and
+Y, with 80 fF on it, took over 10 ms to fall, leaving the stack on. Fix: the
+release senses VREF_CORE and S with a stacked pair of low-Vt devices that
+carry hundreds of picoamps there, against a pull-up of 1/128 of the stack,
+and Y's coupling capacitor was cut to 3 x 3 um. The pair-current copy SC was
+removed from the core with it.
+
+Start-up sense coupled the rail into VREF_CORE
+----------------------------------------------
+
+Y rides the rail through its power-on capacitor, and the pair-current copy
+on VREF_CORE (two M1 units) passed that ripple in through its gate-drain
+overlap. The core alone fell to about 32 dB above 30 kHz. Fix: a smaller
+copy, later replaced by the sense pair on the start-up side.
+
+DC sweeps fell into the zero-current state
+------------------------------------------
+
+The temperature sweep's first point, and single points of the supply
+sweep, converged from scratch to the zero-current state, which read as
+10,000 ppm/C and 293 %/V. Fix: the DC and AC benches take their operating
+point from a power-up (ngspice's optran, 4 ms), and itl1 and itl2 were
+raised to 500 so each sweep point follows the last.
+
+Follower offset under mismatch
+------------------------------
+
+In the 30-sample mismatch run, 11 samples had VREF more than 1% from
+VREF_CORE (about 2 mV of offset sigma), so the mismatch bench refused them.
+Fix: see the follower's input pair and load sizes, reworked for a lower
+offset.
