@@ -63,8 +63,8 @@ Bias loop did not start at ss, 0 C
 
 The bias-loop kick, a stack copy with its source on S, gave about 0.5 nA at
 ss, 0 C against some 4 pF of mirror gate capacitance on PB, so PC never left
-VDD within 5 ms. Fix: four low-Vt devices (nfet_01v8_lvt, 10/0.5) at the same
-gate voltage, which pull tens of nanoamps there and still fade once S is up.
+VDD within 5 ms. Fix: low-Vt devices (nfet_01v8_lvt, l = 0.5 um) at the same
+gate voltage, later eight of w = 20 um, which pull tens of nanoamps there and still fade once S is up.
 
 Release sense too weak at ss, 0 C
 ---------------------------------
