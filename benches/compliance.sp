@@ -7,7 +7,7 @@ rrail rail rail_l 10
 lrail rail_l vdd 1n
 xdut vdd 0 vref iout0 iout1 iout2 iout3 majolica_bias
 * iout0 held by the bench, sunk into 0 V
-vout0 iout0 0 0.7
+vout0 iout0 0 0.2
 
 .control
 * operating point from a power-up of the whole circuit, so only a working start-up gives one
@@ -20,7 +20,8 @@ echo op_iout0 = $&i(vout0)
 echo op_iout1 = $&@m.xload1.msky130_fd_pr__nfet_01v8[id]
 echo op_iout2 = $&@m.xload2.msky130_fd_pr__nfet_01v8[id]
 echo op_iout3 = $&@m.xload3.msky130_fd_pr__nfet_01v8[id]
-dc vout0 0.2 1.4 0.05
+* the sweep's first point is solved afresh and can sit off the settled state, so it lies outside the range the figure reads
+dc vout0 0.15 1.4 0.05
 wrdata compliance.dat i(vout0)
 .endc
 .end

@@ -21,7 +21,8 @@ echo op_iout1 = $&@m.xload1.msky130_fd_pr__nfet_01v8[id]
 echo op_iout2 = $&@m.xload2.msky130_fd_pr__nfet_01v8[id]
 echo op_iout3 = $&@m.xload3.msky130_fd_pr__nfet_01v8[id]
 save v(vref) i(vout0) @m.xload1.msky130_fd_pr__nfet_01v8[id] @m.xload2.msky130_fd_pr__nfet_01v8[id] @m.xload3.msky130_fd_pr__nfet_01v8[id]
-dc vrail 1.98 1.4 -0.01
+* the sweep's first point is solved afresh and can sit off the settled state, so it lies outside the range the figure reads
+dc vrail 2.0 1.4 -0.01
 wrdata headroom.dat v(vref) i(vout0) @m.xload1.msky130_fd_pr__nfet_01v8[id] @m.xload2.msky130_fd_pr__nfet_01v8[id] @m.xload3.msky130_fd_pr__nfet_01v8[id]
 .endc
 .end

@@ -20,7 +20,8 @@ echo op_iout0 = $&i(vout0)
 echo op_iout1 = $&@m.xload1.msky130_fd_pr__nfet_01v8[id]
 echo op_iout2 = $&@m.xload2.msky130_fd_pr__nfet_01v8[id]
 echo op_iout3 = $&@m.xload3.msky130_fd_pr__nfet_01v8[id]
-dc vrail 1.62 1.98 0.02
+* the sweep's first point is solved afresh and can sit off the settled state, so it lies outside the range the figure reads
+dc vrail 1.6 1.98 0.02
 wrdata line.dat v(vref)
 .endc
 .end

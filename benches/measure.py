@@ -244,13 +244,22 @@ def bench_top(op, folder):
     return "\n".join(f"{name} = {value:.6g}" for name, value in figures.items())
 
 
+def within(scale, values, low, high):
+    kept = [(x, v) for x, v in zip(scale, values) if low - 1e-6 <= x <= high + 1e-6]
+    if len(kept) < 2:
+        raise MeasureError(f"fewer than two points from {low:g} to {high:g}")
+    return [x for x, _ in kept], [v for _, v in kept]
+
+
 def bench_tc(op, folder):
     temperatures, (vref_core,) = read_table(folder / "tc.dat", 1)
+    temperatures, vref_core = within(temperatures, vref_core, 0.0, 70.0)
     return report({"tc_ppm": box_tc_ppm(temperatures, vref_core)}, started(op))
 
 
 def bench_line(op, folder):
     supplies, (vref,) = read_table(folder / "line.dat", 1)
+    supplies, vref = within(supplies, vref, 1.62, 1.98)
     return report({"ls_pct_per_v": line_pct_per_v(supplies, vref)}, started(op))
 
 
@@ -263,7 +272,7 @@ def bench_psrr(op, folder):
 
 def bench_compliance(op, folder):
     volts, (current,) = read_table(folder / "compliance.dat", 1)
-    window = [abs(i) for v, i in zip(volts, current) if 0.2 - 1e-6 <= v <= 1.4 + 1e-6]
+    _, window = within(volts, [abs(i) for i in current], 0.2, 1.4)
     return report({"iout_change_pct": change_pct(window)}, started(op))
 
 

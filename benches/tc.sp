@@ -21,7 +21,8 @@ echo op_iout0 = $&i(vout0)
 echo op_iout1 = $&@m.xload1.msky130_fd_pr__nfet_01v8[id]
 echo op_iout2 = $&@m.xload2.msky130_fd_pr__nfet_01v8[id]
 echo op_iout3 = $&@m.xload3.msky130_fd_pr__nfet_01v8[id]
-dc temp 0 70 5
+* the sweep's first point is solved afresh and can sit off the settled state, so it lies outside the range the figure reads
+dc temp -5 70 5
 wrdata tc.dat v(xdut.vref_core)
 .endc
 .end

@@ -228,3 +228,11 @@ def test_lowest_supply_stops_at_the_first_miss_from_the_top():
 def test_lowest_supply_needs_the_reference_point():
     with pytest.raises(measure.MeasureError):
         measure.lowest_supply([1.4, 1.5, 1.6], [[0.2, 0.2, 0.2]])
+
+
+def test_tc_reads_only_0_to_70_c(tmp_path):
+    temps = [-5.0 + 5.0 * k for k in range(16)]
+    volts = [0.25 + 0.001 * t / 70 for t in temps]
+    volts[0] = 0.20
+    (tmp_path / "tc.dat").write_text("".join(f"{t} {v}\n" for t, v in zip(temps, volts)))
+    assert "tc_ppm = 57.0" in measure.bench_tc(started_op(), tmp_path)
