@@ -1,0 +1,118 @@
+# majolica-bias
+
+majolica-bias is a nanowatt voltage and current reference with bias
+distribution for the always-on domain of an edge-AI accelerator on SKY130. It
+runs from the 1.8 V logic rail (1.62 to 1.98 V, 0 to 70 C junction, no trim),
+delivers a buffered reference VREF of about 0.224 V and four 50 nA bias
+currents, and keeps the rail's ripple out of VREF by at least 34 dB from
+10 Hz to 10 MHz.
+
+The reference core is the self-current-biased variant of the two-transistor
+subthreshold reference described in "Low-Power MOSFET-Only Subthreshold
+Voltage Reference with High PSRR" (Rashtian and Shahpasandi, section 2). A
+native nfet_03v3_nvt with its gate on VSS sits above a diode-connected
+nfet_g5v0d10v5, and the pair is fed through an NMOS cascode from a pfet_01v8
+diode in its own branch. The cascode holds the native's drain a fixed VGS
+below VB, so the rail reaches VREF_CORE only through the cascode's output
+resistance.
+
+## Block diagram
+
+```
+ rail --10 ohm, 1 nH-- VDD
+
+ +---------+ pgc kick  +----------+ vref_core  +----------+ vref, Cf 10 pF
+ | startup |---------->| ref_core |-----+----->| follower |----------------> VREF
+ +---------+  vb sense +----------+     |      +----------+
+   ^  ^  |                              |           ^ pb, pc
+   |  |  | pb kick                      v           |
+   |  |  +-------------------------+ +------+ pb  +-------------+
+   |  |                            +>| vtoi |---->| dist_mirror |--> IOUT0..3
+   |  +---------- s -----------------+------+     +-------------+
+   +------------- vref_core                 ^  pb, pc    |
+                                            +------------+
+```
+
+| Cell | File | Ports |
+|---|---|---|
+| ref_core | cells/ref_core.sp | VDD VSS VREF_CORE PGC VB |
+| startup | cells/startup.sp | VDD VSS VREF_CORE PGC VB PB S |
+| follower | cells/follower.sp | VDD VSS IN OUT FB PB PC |
+| vtoi | cells/vtoi.sp | VDD VSS IN FB S NG ID PB PC |
+| dist_mirror | cells/dist_mirror.sp | VDD VSS ID PB PC IOUT0 IOUT1 IOUT2 IOUT3 |
+| majolica_bias | cells/majolica_bias.sp | VDD VSS VREF IOUT0 IOUT1 IOUT2 IOUT3 |
+
+The follower is a PMOS-input five-transistor OTA in unity gain whose dominant
+pole is Cf (10 pF of cap_mim_m3_1). The V-to-I forces VREF_CORE across a
+res_xhigh_po resistor (about 4.7 Mohm) with a PMOS-input OTA and an nfet_01v8
+pass device, whose drain is the input diode of the cascoded distribution
+mirror (node pb). The OTA tails come from that mirror, so the bias loop and
+the core are the two self-biased loops that the start-up kicks. The start-up
+is a diode stack that replicates the core pair. It kicks PGC until a detector
+sees VB come up, kicks PB through low-Vt devices whose sources sit on S, and
+disables its own stack once VREF_CORE and S have both risen.
+
+ngspice drops the body temperature coefficient of res_xhigh_po, so the vtoi
+scales its resistor's length with the card's polynomial through the
+parameter tj, the junction temperature, which every corner sets.
+
+## Results
+
+Figures from `signoff run signoff/majolica.toml`, all on the schematic (no
+block is drawn yet), at the four locked corners: tt (1.8 V, 27 C), ss_cold
+and sf_cold (1.62 V, 0 C, passives high) and ff_hot (1.98 V, 70 C, passives
+low).
+
+| Row | Limit | tt | Worst | Where |
+|---|---|---|---|---|
+| function_tt, output error at typical | at most 10 % | 5.16 % | 5.16 % | tt |
+| function, output error | at most 40 % | 5.16 % | 24.2 % | ff_hot |
+| startup, VREF within 1% after a 100 us ramp | at most 2 ms | 0.52 ms | 1.41 ms | ss_cold |
+| idd, supply current, outputs loaded | at most 600 nA | 297 nA | 297 nA | tt |
+| tc, VREF_CORE box TC 0 to 70 C | at most 200 ppm/C | 41.6 ppm/C | 51.7 ppm/C | ss_cold |
+| line, buffered VREF | at most 0.5 %/V | 0.128 %/V | 0.149 %/V | ff_hot |
+| psrr, worst 10 Hz to 10 MHz | at least 34 dB | 48.9 dB | 46.9 dB | ss_cold |
+| psrr_100hz (stretch) | at least 65 dB | 71.0 dB | 68.9 dB | ss_cold |
+| vref_sigma, 30 fixed-seed samples | at most 0.03 | 0.0069 | 0.0069 | tt |
+| iout_low, 1.62 and 1.98 V, 0 and 70 C | at least 30 nA | 44.1 nA | 37.5 nA | ss_cold, 0 C, 1.98 V |
+| iout_high, 1.62 and 1.98 V, 0 and 70 C | at most 70 nA | 52.9 nA | 62.1 nA | ff_hot, 70 C, 1.98 V |
+| compliance, 0.2 to 1.4 V at 1.62 V (stretch) | at most 2 % | 0.03 % | 0.15 % | ff_hot |
+| pm_follower | at least 50 deg | 80.2 deg | 66.9 deg | ss_cold |
+| pm_vtoi | at least 50 deg | 79.5 deg | 79.5 deg | tt |
+| model_vref, model_bench | | not built | | |
+
+Start-up and rejection on transistors at typical, shown by the two benches
+alone:
+
+```
+signoff sim signoff/majolica.toml top --corner tt     # settle_ms = 0.52, idd_na = 297
+signoff sim signoff/majolica.toml psrr --corner tt    # psrr_min_db = 48.9, psrr_100hz_db = 71.0
+```
+
+What is still open is listed in signoff/pending, which CI prints. The model,
+the drawn core and follower, their extracted rows, the datasheet, the noise
+estimate, the crossing runs and most planted faults are not built yet.
+
+## Use
+
+| Command | What it does |
+|---|---|
+| `make sim` | runs the whole circuit at typical (power-up bench) and prints its results |
+| `make check` | runs the project's tests and `signoff run` on each configuration in signoff/, as CI does |
+| `make headroom` | sweeps the supply from 1.98 down to 1.4 V at ss_cold and sf_cold and prints the lowest supply that holds VREF and every IOUT within 1% of their 1.8 V values |
+
+The project needs the `signoff` command, the project's sign-off tool, which is
+installed on the build machines. Its last line is the verdict, and only
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
+on the pending list. The other tools are ngspice 45 with the sky130A kit
+under PDK_ROOT, Python 3 with pytest, and GNU make.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| cells/ | one hand-written SPICE subcircuit a block, and the top |
+| benches/ | ngspice decks, the iout command bench and measure.py, which turns each deck's output into figures |
+| signoff/ | the configuration, the locked limits and the pending list |
+| tests/ | tests of the measurements and of the resistor's temperature factor, with tests/cases/ for inputs written here and tests/faults/ for planted faults |
+| doc/ | the design review table and the design failure notes |
