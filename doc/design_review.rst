@@ -35,9 +35,9 @@ First review
      - major
      - A VREF_CORE of 0.45 to 0.55 V needs a pair ratio near 1e7 with the
        kit's cards.
-     - VREF_CORE is about 0.228 V at tt. The native nfet_03v3_nvt (10/0.8)
-       over twelve nfet_g5v0d10v5 units (10/0.5) puts the zero-TC point there,
-       with about 1.2 nA in the pair at tt.
+     - VREF_CORE is about 0.224 V at tt. The native nfet_03v3_nvt (10/0.8)
+       over sixteen nfet_g5v0d10v5 units (10/0.5) puts the zero-TC point there,
+       with about 1.5 nA in the pair at tt.
      - top bench prints vref_core_v and pair_current_na; tc row at every
        corner.
    * - R3
@@ -59,8 +59,10 @@ First review
        (max - min)/(mean x 70 K) x 1e6.
      - tests/test_measure.py: a linear 1 mV rise over 0 to 70 C on 250 mV
        gives 57 ppm/C, and a bench fed a dead operating point prints the
-       failing value. The psrr deck on a copy without the kick devices is
-       listed as pending.
+       failing value. The planted fault no_kick removes the start-up's kick
+       devices from a copy, and the psrr row must then fail at every corner.
+       The AC and DC benches take their operating point from a power-up
+       (ngspice's optran), so a start-up that cannot start gives no figure.
    * - R5
      - minor
      - Top nets named like the ports merged VREF_CORE with VREF and the two
@@ -94,8 +96,9 @@ First review
        regenerative.
      - The V-to-I takes VREF_CORE. The core kick is gated off by a detector
        on VB and the bias-loop kick has its source on S, so both fade once
-       their loops are up. The stack is released on the pair current copy SC
-       and on S together, neither of which a kick can force, and once.
+       their loops are up. The stack is released once, by a latch, when a
+       stacked pair of low-Vt devices on VREF_CORE and S sinks more than a
+       small copy of the stack current. Neither node is forced by a kick.
      - top bench prints release_sense_ms and release_ms at every corner.
    * - R9
      - major
@@ -133,8 +136,10 @@ Second reading
    * - 2
      - The start-up had no port from the V-to-I, so a design keeping to the
        ports would release the bias loop on SD, which its own kick forces.
-     - The start-up takes S and releases on a copy of the pair current in
-       series with a device gated by S. The SD tap was dropped.
+     - The start-up takes S and VREF_CORE and releases on a stacked pair of
+       devices gated by them. The SD tap and the SC copy were dropped, since
+       at ss and 0 C a copy of the pair current was too small to release the
+       stack in time.
      - top bench release times at every corner.
    * - 3
      - A mismatch deck whose samples all fail to start prints one constant
