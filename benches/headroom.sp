@@ -20,6 +20,16 @@ echo op_iout0 = $&i(vout0)
 echo op_iout1 = $&@m.xload1.msky130_fd_pr__nfet_01v8[id]
 echo op_iout2 = $&@m.xload2.msky130_fd_pr__nfet_01v8[id]
 echo op_iout3 = $&@m.xload3.msky130_fd_pr__nfet_01v8[id]
+let id_over_s = v(xdut.pb) - v(xdut.s)
+let out_vsd0 = v(vdd) - v(iout0)
+let out_vsd1 = v(vdd) - v(iout1)
+let out_vsd2 = v(vdd) - v(iout2)
+let out_vsd3 = v(vdd) - v(iout3)
+echo id_over_s_v = $&id_over_s
+echo out_vsd0_v = $&out_vsd0
+echo out_vsd1_v = $&out_vsd1
+echo out_vsd2_v = $&out_vsd2
+echo out_vsd3_v = $&out_vsd3
 save v(vref) i(vout0) @m.xload1.msky130_fd_pr__nfet_01v8[id] @m.xload2.msky130_fd_pr__nfet_01v8[id] @m.xload3.msky130_fd_pr__nfet_01v8[id]
 * the sweep's first point is solved afresh and can sit off the settled state, so it lies outside the range the figure reads
 dc vrail 2.0 1.4 -0.01

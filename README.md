@@ -89,6 +89,12 @@ signoff sim signoff/majolica.toml top --corner tt     # settle_ms = 0.52, idd_na
 signoff sim signoff/majolica.toml psrr --corner tt    # psrr_min_db = 48.9, psrr_100hz_db = 71.0
 ```
 
+`make headroom` (run outside CI, schematic) found VREF and every IOUT within
+1% of their 1.8 V values down to the sweep's floor of 1.40 V at both ss_cold
+and sf_cold. At 1.62 V the pass device keeps 0.41 V (ss_cold) and 0.37 V
+(sf_cold) between ID and S, and each output has 1.07 V and 1.12 V of VSD
+across its mirror and cascode with its load diode.
+
 What is still open is listed in signoff/pending, which CI prints. The model,
 the drawn core and follower, their extracted rows, the datasheet, the noise
 estimate, the crossing runs and most planted faults are not built yet.
