@@ -11,8 +11,8 @@ xcascode_1 common PC tail_1 VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 
 
 * input pair
 * 8 x w=20 l=2.5 a side: 400 um2 at gm/id near 27, for offset
-* The pair's 0.75 pF also couples VREF_CORE to common above a few hundred hertz and
-* costs phase margin at ss_cold, so it is not made larger. Lengths of 5 um and up
+* the pair's 0.75 pF also couples VREF_CORE to common above a few hundred hertz and
+* costs phase margin at ss_cold, so it is not made larger, and lengths of 5 um and up
 * raise the systematic offset through the drain conductance of this model.
 xin_0 mirror IN common common sky130_fd_pr__pfet_01v8 w=20 l=2.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xin_1 mirror IN common common sky130_fd_pr__pfet_01v8 w=20 l=2.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -32,10 +32,10 @@ xfb_6 OUT FB common common sky130_fd_pr__pfet_01v8 w=20 l=2.5 ad=5.8 as=5.8 pd=4
 xfb_7 OUT FB common common sky130_fd_pr__pfet_01v8 w=20 l=2.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * mirror load
-* Each side is a series composite on one gate. The long bottom devices set the
+* each side is a series composite on one gate, the long bottom devices set the
 * current and the matching, and the top devices (125 times their W/L) hold both
-* bottom drains near 0.11 V, so the 0.22 V output no longer unbalances the mirror.
-* Bottom and top share the output voltage and the split moves with temperature,
+* bottom drains near 0.11 V, so the 0.22 V output no longer unbalances the mirror
+* bottom and top share the output voltage and the split moves with temperature,
 * which leaves each about 0.1 V at the corner ends. Retune the top width if VREF moves.
 * 4 x w=4 l=20 a side: 320 um2 for matching, l at the model's limit
 xdiode_0 diode_mid mirror VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -122,3 +122,8 @@ under PDK_ROOT, Python 3 with pytest, and GNU make.
 | signoff/ | the configuration, the locked limits and the pending list |
 | tests/ | tests of the measurements and of the resistor's temperature factor, with tests/cases/ for inputs written here and tests/faults/ for planted faults |
 | doc/ | the design review table and the design failure notes |
+
+The repeated unit lines in the cells (the M1 units, the mirror units, the
+start-up's stack) were typed out with short throwaway scripts while the first
+cut was drafted. No generator is kept, and the files are maintained by hand
+since.
