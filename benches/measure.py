@@ -70,24 +70,23 @@ def started(op):
     return None
 
 
-def box_tc_ppm(temperatures, volts):
-    if len(temperatures) != len(volts) or len(volts) < 2:
-        raise MeasureError("tc needs matching temperature and voltage lists")
-    span = max(temperatures) - min(temperatures)
-    mean = sum(volts) / len(volts)
+def relative_spread(scale, values, what):
+    """(max - min) of the values over their mean, per unit of the scale's span."""
+    if len(scale) != len(values) or len(values) < 2:
+        raise MeasureError(f"{what} needs matching lists of two points or more")
+    span = max(scale) - min(scale)
+    mean = sum(values) / len(values)
     if span <= 0 or mean <= 0:
-        raise MeasureError("tc needs a temperature span and a positive mean")
-    return (max(volts) - min(volts)) / (mean * span) * 1e6
+        raise MeasureError(f"{what} needs a span and a positive mean")
+    return (max(values) - min(values)) / (mean * span)
+
+
+def box_tc_ppm(temperatures, volts):
+    return relative_spread(temperatures, volts, "tc") * 1e6
 
 
 def line_pct_per_v(supplies, volts):
-    if len(supplies) != len(volts) or len(volts) < 2:
-        raise MeasureError("line needs matching supply and voltage lists")
-    span = max(supplies) - min(supplies)
-    mean = sum(volts) / len(volts)
-    if span <= 0 or mean <= 0:
-        raise MeasureError("line needs a supply span and a positive mean")
-    return (max(volts) - min(volts)) / (mean * span) * 100
+    return relative_spread(supplies, volts, "line") * 100
 
 
 def rejection_db(frequencies, pin, out, low=10.0, high=10e6):
