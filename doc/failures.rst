@@ -98,5 +98,28 @@ Follower offset under mismatch
 
 In the 30-sample mismatch run, 11 samples had VREF more than 1% from
 VREF_CORE (about 2 mV of offset sigma), so the mismatch bench refused them.
-Fix: see the follower's input pair and load sizes, reworked for a lower
-offset.
+Cause: a 64 um^2 input pair and 16 um^2 mirror devices, and a plain mirror
+whose two drains sat 0.2 V apart. Fix: eight 20/2.5 input devices a side,
+four 4/20 mirror devices a side under wide devices that hold both drains
+near 0.1 V. The same run then put all 30 samples within 1%, with an offset
+sigma of 0.41 mV.
+
+The larger follower pair kicked VREF_CORE at power-up
+-----------------------------------------------------
+
+The new pair puts about 0.75 pF between VREF_CORE and the pair's common
+node. At ss, 0 C the bias loop came up about 0.7 ms after the core, and the
+common node's rise lifted VREF_CORE to 0.35 V, which the pair's own
+picoamps then took until 1.76 ms to undo. A larger VREF_CORE filter
+(0.5 pF) made it worse, 2.0 ms, by slowing the core. Fix: a stronger
+bias-loop kick (eight low-Vt devices, 20/0.5), so the OTA tails come up
+while the core is still charging. The start-up row then read 1.41 ms at
+ss_cold.
+
+First point of a DC sweep off the settled state
+-----------------------------------------------
+
+With the operating point taken from a power-up, ngspice solves a sweep's
+first point afresh, and at sf_cold it landed 4% off the settled output
+current, which read as a 3.8% compliance change. Fix: every DC sweep starts
+one step outside the range its figure reads.

@@ -95,6 +95,11 @@ and sf_cold. At 1.62 V the pass device keeps 0.41 V (ss_cold) and 0.37 V
 (sf_cold) between ID and S, and each output has 1.07 V and 1.12 V of VSD
 across its mirror and cascode with its load diode.
 
+The AC and DC benches take their operating point from a 4 ms power-up of
+the whole circuit (ngspice's optran) rather than from hints, so that only a
+working start-up gives them a figure. signoff notes this on each such bench
+as an operating point found by the transient fallback.
+
 What is still open is listed in signoff/pending, which CI prints. The model,
 the drawn core and follower, their extracted rows, the datasheet, the noise
 estimate, the crossing runs and most planted faults are not built yet.
