@@ -3,7 +3,7 @@
 
 * stack: pmos diode, disable switch, natives over thick-oxide diodes
 * the natives and their diodes replicate the core pair, so the stack current
-* tracks the pair current over process and temperature (about 10 x)
+* tracks the pair current over process and temperature
 xmsp_0 g1 g1 VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xmsp_1 g1 g1 VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xmsp_2 g1 g1 VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -57,7 +57,7 @@ xmkb_6 PB K S VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 
 xmkb_7 PB K S VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * sense: y falls once vref_core and s are both up, which no kick can force
-* low-vt pair so it carries hundreds of picoamps at ss and 0 C, against a pull-up of 1/128 of the stack
+* low-vt pair so it carries hundreds of picoamps at ss and 0 C, against a pull-up of 1/256 of the stack
 xmsy_0 Y g1 ym VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmsy_1 ym g1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmss Y S sn VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -67,8 +67,8 @@ xmsc sn VREF_CORE VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=
 xmdu DIS Y VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmdd DIS K VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* power-on state: y rides up with the rail while dis stays down, so every rising
-* edge of the rail, the first one and the one after a brown-out, re-arms the kick
+* power-on state: y rides up with the rail while dis stays down, so a rising rail
+* re-arms the kick
 xcy VDD Y sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xcdis DIS VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 

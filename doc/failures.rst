@@ -2,8 +2,9 @@ Design failures
 ===============
 
 Each failure met while the first cut was built, with its cause and the fix
-that now stands in the netlist. The runs named are plain ngspice runs of the
-blocks, or ``signoff sim`` and ``signoff run`` on signoff/majolica.toml.
+that now stands in the netlist. Every figure here is from the schematic, in
+plain ngspice runs of the blocks or in ``signoff sim`` and ``signoff run`` on
+signoff/majolica.toml.
 
 Start-up never released at slow corners
 ---------------------------------------
