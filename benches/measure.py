@@ -129,11 +129,10 @@ def settle_ms(times, volts, start=0.0, final_from=4.5e-3, final_to=5e-3, band=0.
 
 
 def mean_between(times, values, low, high):
-    window = [v for t, v in zip(times, values) if low <= t <= high]
-    if len(window) < 2:
-        raise MeasureError("no samples in the averaging window")
     # samples are not evenly spaced in a transient, so weight by time
     pairs = [(t, v) for t, v in zip(times, values) if low <= t <= high]
+    if len(pairs) < 2:
+        raise MeasureError("no samples in the averaging window")
     area = 0.0
     for (t0, v0), (t1, v1) in zip(pairs, pairs[1:]):
         area += 0.5 * (v0 + v1) * (t1 - t0)
@@ -245,8 +244,8 @@ def bench_top(op, folder):
 
 def within(scale, values, low, high):
     kept = [(x, v) for x, v in zip(scale, values) if low - 1e-6 <= x <= high + 1e-6]
-    if len(kept) < 2:
-        raise MeasureError(f"fewer than two points from {low:g} to {high:g}")
+    if len(kept) < 2 or min(x for x, _ in kept) > low + 1e-6 or max(x for x, _ in kept) < high - 1e-6:
+        raise MeasureError(f"sweep does not cover {low:g} to {high:g}")
     return [x for x, _ in kept], [v for _, v in kept]
 
 

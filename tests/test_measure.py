@@ -236,3 +236,10 @@ def test_tc_reads_only_0_to_70_c(tmp_path):
     volts[0] = 0.20
     (tmp_path / "tc.dat").write_text("".join(f"{t} {v}\n" for t, v in zip(temps, volts)))
     assert "tc_ppm = 57.0" in measure.bench_tc(started_op(), tmp_path)
+
+
+def test_tc_refuses_a_sweep_that_stops_short(tmp_path):
+    temps = [5.0 * k for k in range(11)]
+    (tmp_path / "tc.dat").write_text("".join(f"{t} {0.25 + t * 1e-5}\n" for t in temps))
+    with pytest.raises(measure.MeasureError):
+        measure.bench_tc(started_op(), tmp_path)
