@@ -1,15 +1,22 @@
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim check test signoff headroom clean
+.PHONY: sim check test gds signoff headroom clean
 
 sim:
 	signoff sim signoff/majolica.toml top --corner tt
 
-check: test signoff
+check: test gds signoff
 
 test:
 	$(PYTHON) -m pytest -q tests
+
+gds: build/gds/ref_core.gds build/gds/follower.gds
+
+build/gds/%.gds: layout/%.py
+	@mkdir -p build/gds
+	$(PYTHON_EXE) $< $@
 
 signoff:
 	@for config in $(CONFIGS); do echo "== $$config"; signoff run $$config || exit 1; done

@@ -18,10 +18,6 @@ DECK = """majolica-bias output currents at {vdd} V, {temp} C
 .include {header}
 .param tj={temp}
 .include {netlist}
-.include {root}/cells/ref_core.sp
-.include {root}/cells/startup.sp
-.include {root}/cells/follower.sp
-.include {root}/cells/dist_mirror.sp
 .include {root}/cells/majolica_bias.sp
 .include {root}/benches/loads.inc
 
@@ -70,7 +66,7 @@ def main():
         print(f"iout: {error.args[0]} is not set", file=sys.stderr)
         return 2
     (folder / "iout.sp").write_text(deck)
-    run = subprocess.run(["ngspice", "-b", "iout.sp"], cwd=folder, capture_output=True, text=True, timeout=300)
+    run = subprocess.run(["ngspice", "-b", "iout.sp"], cwd=folder, capture_output=True, text=True)
     (folder / "iout.log").write_text(run.stdout + run.stderr)
     if run.returncode != 0:
         print(f"iout: ngspice exited {run.returncode}", file=sys.stderr)

@@ -212,7 +212,63 @@ def phase_margin(frequencies, real, imag):
     raise MeasureError("loop gain never crosses unity")
 
 
+def crossing_time(times, values, levels):
+    """Time of the last upward crossing of values through levels, or None when there is none."""
+    found = None
+    for k in range(1, len(times)):
+        before = values[k - 1] - levels[k - 1]
+        after = values[k] - levels[k]
+        if before <= 0 < after:
+            share = -before / (after - before)
+            found = times[k - 1] + share * (times[k] - times[k - 1])
+    return found
+
+
+def value_at(times, values, when):
+    for k in range(1, len(times)):
+        if times[k - 1] <= when <= times[k]:
+            span = times[k] - times[k - 1]
+            share = (when - times[k - 1]) / span if span > 0 else 0.0
+            return values[k - 1] + share * (values[k] - values[k - 1])
+    raise MeasureError(f"no sample around {when:g} s")
+
+
+def power_up(times, supply, vref, vref_core, s, dis, window=0.5e-3, band=0.01):
+    """Release and settling after the supply's last rise to its final value."""
+    end = times[-1]
+    finals = {}
+    for name, series in (("vdd", supply), ("vref", vref), ("vref_core", vref_core), ("s", s), ("dis", dis)):
+        finals[name] = mean_between(times, series, end - window, end)
+        if finals[name] <= 0:
+            raise MeasureError(f"final {name} is not positive")
+    ramp_end = crossing_time(times, supply, [(1 - 1e-3) * finals["vdd"]] * len(times))
+    if ramp_end is None or ramp_end > end - 2 * window:
+        raise MeasureError("the supply does not reach its final value well before the end")
+    if finals["dis"] < 0.5 * finals["vdd"]:
+        raise MeasureError("the start-up is still kicking at the end")
+    release = crossing_time(times, dis, [0.5 * v for v in supply])
+    if release is None:
+        raise MeasureError("dis never rises through half the supply")
+    core_at = value_at(times, vref_core, release)
+    s_at = value_at(times, s, release)
+    last = None
+    for t, v in zip(times, vref):
+        if abs(v - finals["vref"]) > band * finals["vref"]:
+            last = t
+    settled = 0.0 if last is None else max(0.0, last - ramp_end)
+    return {
+        "ramp_end_ms": ramp_end * 1e3,
+        "release_ms": release * 1e3,
+        "vref_core_release_v": core_at,
+        "s_release_v": s_at,
+        "release_fraction": min(core_at / finals["vref_core"], s_at / finals["s"]),
+        "settle_after_ms": settled * 1e3,
+    }
+
+
 FAILING = {
+    "release_fraction": 0.0,
+    "settle_after_ms": 1e3,
     "tc_ppm": 1e4,
     "ls_pct_per_v": 1e3,
     "psrr_min_db": 0.0,
@@ -250,9 +306,11 @@ def within(scale, values, low, high):
 
 
 def bench_tc(op, folder):
-    temperatures, (vref_core,) = read_table(folder / "tc.dat", 1)
-    temperatures, vref_core = within(temperatures, vref_core, 0.0, 70.0)
-    return report({"tc_ppm": box_tc_ppm(temperatures, vref_core)}, started(op))
+    temperatures, (vref, vref_core) = read_table(folder / "tc.dat", 2)
+    pin_scale, vref = within(temperatures, vref, 0.0, 70.0)
+    core_scale, vref_core = within(temperatures, vref_core, 0.0, 70.0)
+    text = report({"tc_ppm": box_tc_ppm(pin_scale, vref)}, started(op))
+    return text + f"\ncore_tc_ppm = {box_tc_ppm(core_scale, vref_core):.6g}"
 
 
 def bench_line(op, folder):
@@ -287,11 +345,29 @@ def bench_headroom(op, folder):
     return text + f"\nlowest_supply_v = {lowest_supply(supplies, series):.6g}"
 
 
+def bench_ramp(op, folder):
+    times, series = read_table(folder / "ramp.dat", 5)
+    reason = started(op)
+    if reason:
+        return report({"release_fraction": 0.0, "settle_after_ms": 0.0}, reason)
+    figures = power_up(times, *series)
+    return "\n".join(f"{name} = {value:.6g}" for name, value in figures.items())
+
+
+def bench_brownout(op, folder):
+    times, series = read_table(folder / "brownout.dat", 5)
+    reason = started(op)
+    if reason:
+        return report({"release_fraction": 0.0, "settle_after_ms": 0.0}, reason)
+    figures = power_up(times, *series)
+    return "\n".join(f"{name} = {value:.6g}" for name, value in figures.items())
+
+
 def bench_mismatch(op, folder):
     reason = started(op)
     if reason:
         raise MeasureError(f"sample not started, no figure: {reason}")
-    return f"vref_mv = {op['vref_core'] * 1e3:.6g}"
+    return f"vref_mv = {op['vref'] * 1e3:.6g}\nvref_core_mv = {op['vref_core'] * 1e3:.6g}"
 
 
 BENCHES = {
@@ -303,6 +379,8 @@ BENCHES = {
     "loop": bench_loop,
     "mismatch": bench_mismatch,
     "headroom": bench_headroom,
+    "ramp": bench_ramp,
+    "brownout": bench_brownout,
 }
 
 

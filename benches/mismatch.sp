@@ -1,4 +1,4 @@
-majolica-bias vref_core of one mismatch sample
+majolica-bias vref of one mismatch sample
 .include $ROOT/cells/majolica_bias.sp
 .include $ROOT/benches/loads.inc
 

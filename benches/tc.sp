@@ -1,4 +1,4 @@
-majolica-bias vref_core from 0 to 70 C
+majolica-bias vref from 0 to 70 C
 .include $ROOT/cells/majolica_bias.sp
 .include $ROOT/benches/loads.inc
 
@@ -23,6 +23,6 @@ echo op_iout2 = $&@m.xload2.msky130_fd_pr__nfet_01v8[id]
 echo op_iout3 = $&@m.xload3.msky130_fd_pr__nfet_01v8[id]
 * the sweep's first point is solved afresh and can sit off the settled state, so it lies outside the range the figure reads
 dc temp -5 70 5
-wrdata tc.dat v(xdut.vref_core)
+wrdata tc.dat v(vref) v(xdut.vref_core)
 .endc
 .end

@@ -17,10 +17,10 @@ xcload vref 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 .control
 save v(vref) v(vdd) v(xdut.vref_core) v(xdut.s) v(xdut.pgc) v(xdut.vb) v(xdut.xcore.a) v(xdut.xcore.m67)
-+ v(xdut.xstart.dis) v(xdut.xstart.y) i(vrail)
++ v(xdut.xstart.dis) i(vrail)
 + @m.xdut.xcore.xm2.msky130_fd_pr__nfet_03v3_nvt[id]
-+ @m.xdut.xstart.xmsd.msky130_fd_pr__pfet_01v8[id] @m.xdut.xstart.xmsy_1.msky130_fd_pr__pfet_01v8[id]
-+ @m.xdut.xstart.xmdu.msky130_fd_pr__pfet_01v8[id]
++ @m.xdut.xstart.xmsd.msky130_fd_pr__pfet_01v8[id] @m.xdut.xstart.xmsy.msky130_fd_pr__pfet_01v8[id]
++ @m.xdut.xstart.xmdu.msky130_fd_pr__pfet_01v8[id] @m.xdut.xstart.xmrn.msky130_fd_pr__nfet_03v3_nvt[id]
 + @m.xload0.msky130_fd_pr__nfet_01v8[id] @m.xload1.msky130_fd_pr__nfet_01v8[id]
 + @m.xload2.msky130_fd_pr__nfet_01v8[id] @m.xload3.msky130_fd_pr__nfet_01v8[id]
 tran 1u 5m 0 5u
@@ -34,12 +34,9 @@ meas tran op_iout1 find @m.xload1.msky130_fd_pr__nfet_01v8[id] at=4.5m
 meas tran op_iout2 find @m.xload2.msky130_fd_pr__nfet_01v8[id] at=4.5m
 meas tran op_iout3 find @m.xload3.msky130_fd_pr__nfet_01v8[id] at=4.5m
 
-* start-up release: y falls, then dis rises
-meas tran sense_fall when v(xdut.xstart.y)={vdd/2} fall=last
-meas tran dis_rise when v(xdut.xstart.dis)={vdd/2} rise=1
-let release_sense_ms = sense_fall * 1e3
+* start-up release: the last time dis rises
+meas tran dis_rise when v(xdut.xstart.dis)={vdd/2} rise=last
 let release_ms = dis_rise * 1e3
-echo release_sense_ms = $&release_sense_ms
 echo release_ms = $&release_ms
 
 * core headroom: every device's vds at 4.5 ms
@@ -61,8 +58,8 @@ meas tran pair_current find @m.xdut.xcore.xm2.msky130_fd_pr__nfet_03v3_nvt[id] a
 let pair_na = pair_current * 1e9
 echo pair_current_na = $&pair_na
 
-* start-up residual: stack, sense pull-up and latch pull-up
-let residual = abs(@m.xdut.xstart.xmsd.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xstart.xmsy_1.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xstart.xmdu.msky130_fd_pr__pfet_01v8[id])
+* start-up residual: stack, sense chain, its mirror and the replica
+let residual = abs(@m.xdut.xstart.xmsd.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xstart.xmsy.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xstart.xmdu.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xstart.xmrn.msky130_fd_pr__nfet_03v3_nvt[id])
 meas tran startup_residual avg residual from=4m to=5m
 let startup_residual_na = startup_residual * 1e9
 echo startup_residual_na = $&startup_residual_na

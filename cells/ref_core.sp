@@ -33,13 +33,9 @@ xm6 VB VB m67 VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.5
 xm7 m67 m67 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * grounded filters on the vss-referenced nodes, bypass to vdd on the pmos gate line
+* top plate (met4) first, so each bottom plate sits on its supply
 xcref VREF_CORE VSS sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 xca a VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcvb VB VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xcpgc VDD PGC sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-
-* wire estimates
-cw_a a VSS 2f
-cw_vb VB VSS 3f
-cw_m67 m67 VSS 1f
+xcpgc PGC VDD sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 .ends ref_core

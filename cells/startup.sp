@@ -8,7 +8,8 @@ xmsp_0 g1 g1 VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58
 xmsp_1 g1 g1 VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xmsp_2 g1 g1 VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xmsp_3 g1 g1 VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmsd t2 DIS g1 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* small gate, so a fast rail edge couples little charge onto dis
+xmsd t2 DIS g1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmsn_0 t2 VSS K VSS sky130_fd_pr__nfet_03v3_nvt w=10 l=0.8 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmsn_1 t2 VSS K VSS sky130_fd_pr__nfet_03v3_nvt w=10 l=0.8 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmsn_2 t2 VSS K VSS sky130_fd_pr__nfet_03v3_nvt w=10 l=0.8 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -56,21 +57,18 @@ xmkb_5 PB K S VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 
 xmkb_6 PB K S VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xmkb_7 PB K S VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
-* sense: y falls once vref_core and s are both up, which no kick can force
-* low-vt pair so it carries hundreds of picoamps at ss and 0 C, against a pull-up of 1/256 of the stack
-xmsy_0 Y g1 ym VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmsy_1 ym g1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmss Y S sn VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xmsc sn VREF_CORE VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* sense: vref_core and s in series, mirrored onto dis, so the stack is off only while both are up
+xmss ys S sn VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmsc sn VREF_CORE VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmsy ys ys VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmdu DIS ys VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* release latch: dis is held low by a stack copy until y falls
-xmdu DIS Y VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmdd DIS K VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-
-* power-on state: y rides up with the rail while dis stays down, so a rising rail
-* re-arms the kick
-xcy VDD Y sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xcdis DIS VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+* dis pull-down: a copy of the sense chain on a pair replica's voltage, always on, so dis rests low
+* from the first volt of any ramp and the release threshold follows the sense over process and temperature
+xmrn VDD VSS dr VSS sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmrd dr dr VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmdd DIS dr dm VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmdn dm dr VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * wire estimates
 cw_g1 g1 VDD 2f
@@ -78,7 +76,9 @@ cw_t2 t2 VSS 2f
 cw_k K VSS 4f
 cw_kc kc VSS 1f
 cw_vbn VBN VSS 1f
-cw_y Y VSS 2f
+cw_ys ys VDD 1f
 cw_sn sn VSS 1f
+cw_dr dr VSS 1f
+cw_dm dm VSS 1f
 cw_dis DIS VSS 1f
 .ends startup

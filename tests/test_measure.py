@@ -181,7 +181,7 @@ def test_read_table_refuses_a_short_row(tmp_path):
 
 def test_bench_replaces_the_figure_when_not_started(tmp_path):
     temps = [5.0 * k for k in range(15)]
-    (tmp_path / "tc.dat").write_text("".join(f"{t} {0.25 + t * 1e-5}\n" for t in temps))
+    (tmp_path / "tc.dat").write_text("".join(f"{t} {0.25 + t * 1e-5} {t} {0.25}\n" for t in temps))
     text = measure.bench_tc(started_op(iout2=0.0), tmp_path)
     assert "not started" in text
     assert "tc_ppm = 10000" in text
@@ -190,6 +190,12 @@ def test_bench_replaces_the_figure_when_not_started(tmp_path):
 def test_mismatch_sample_that_did_not_start_gives_no_figure(tmp_path):
     with pytest.raises(measure.MeasureError):
         measure.bench_mismatch(started_op(vref_core=0.0, vref=0.0), tmp_path)
+
+
+def test_mismatch_reads_the_pin_and_prints_the_core_beside_it(tmp_path):
+    text = measure.bench_mismatch(started_op(vref=0.2290, vref_core=0.2280), tmp_path)
+    assert "vref_mv = 229\n" in text
+    assert "vref_core_mv = 228" in text
 
 
 def test_command_line_fails_without_run_log(tmp_path):
@@ -234,12 +240,62 @@ def test_tc_reads_only_0_to_70_c(tmp_path):
     temps = [-5.0 + 5.0 * k for k in range(16)]
     volts = [0.25 + 0.001 * t / 70 for t in temps]
     volts[0] = 0.20
-    (tmp_path / "tc.dat").write_text("".join(f"{t} {v}\n" for t, v in zip(temps, volts)))
-    assert "tc_ppm = 57.0" in measure.bench_tc(started_op(), tmp_path)
+    (tmp_path / "tc.dat").write_text("".join(f"{t} {v} {t} {0.25 + 0.002 * t / 70}\n" for t, v in zip(temps, volts)))
+    text = measure.bench_tc(started_op(), tmp_path)
+    assert "\ntc_ppm = 57.0" in "\n" + text
+    assert "core_tc_ppm = 113.8" in text
 
 
 def test_tc_refuses_a_sweep_that_stops_short(tmp_path):
     temps = [5.0 * k for k in range(11)]
-    (tmp_path / "tc.dat").write_text("".join(f"{t} {0.25 + t * 1e-5}\n" for t in temps))
+    (tmp_path / "tc.dat").write_text("".join(f"{t} {0.25 + t * 1e-5} {t} {0.25}\n" for t in temps))
     with pytest.raises(measure.MeasureError):
         measure.bench_tc(started_op(), tmp_path)
+
+
+def power_up_case(core_rise, s_rise, release=0.9e-3, vref_settle=1.5e-3):
+    times = [k * 10e-6 for k in range(801)]
+    supply = [min(t / 1e-3, 1.0) * 1.8 for t in times]
+
+    def ramp(t, start, stop, final):
+        return final * min(max((t - start) / (stop - start), 0.0), 1.0)
+
+    core = [ramp(t, *core_rise, 0.224) for t in times]
+    s = [ramp(t, *s_rise, 0.220) for t in times]
+    dis = [v if t >= release else 0.0 for t, v in zip(times, supply)]
+    vref = [0.224 if t >= vref_settle else 0.15 for t in times]
+    return times, supply, vref, core, s, dis
+
+
+def test_power_up_known_answer():
+    figures = measure.power_up(*power_up_case((0.2e-3, 0.6e-3), (0.3e-3, 1.1e-3)))
+    assert figures["release_ms"] == pytest.approx(0.895, abs=0.006)
+    # s is the later of the two: 0.6 of its rise at 0.9 ms
+    assert figures["release_fraction"] == pytest.approx(0.74, abs=0.02)
+    assert figures["settle_after_ms"] == pytest.approx(0.5, abs=0.02)
+    assert figures["ramp_end_ms"] == pytest.approx(1.0, abs=0.01)
+
+
+@pytest.mark.parametrize("core_rise,s_rise,late", [((0.2e-3, 1.1e-3), (0.3e-3, 0.6e-3), 0.695 / 0.9),
+                                                   ((0.3e-3, 0.6e-3), (0.4e-3, 1.4e-3), 0.495 / 1.0)])
+def test_power_up_takes_the_later_signal_in_either_order(core_rise, s_rise, late):
+    figures = measure.power_up(*power_up_case(core_rise, s_rise))
+    assert figures["release_fraction"] == pytest.approx(late, abs=0.03)
+
+
+def test_power_up_release_before_the_core_reads_low():
+    figures = measure.power_up(*power_up_case((0.5e-3, 1.5e-3), (0.5e-3, 1.5e-3), release=0.55e-3))
+    assert figures["release_fraction"] < 0.1
+
+
+def test_power_up_refuses_a_start_up_still_kicking():
+    times, supply, vref, core, s, dis = power_up_case((0.2e-3, 0.6e-3), (0.3e-3, 1.1e-3))
+    dis = [0.0] * len(dis)
+    with pytest.raises(measure.MeasureError):
+        measure.power_up(times, supply, vref, core, s, dis)
+
+
+def test_ramp_bench_refuses_a_garbled_file(tmp_path):
+    (tmp_path / "ramp.dat").write_text("0 0 0 0 0 0 0 0 0 0\n1e-5 0.1 nan? 0 0 0 0 0 0 0\n")
+    with pytest.raises(measure.MeasureError):
+        measure.bench_ramp(started_op(), tmp_path)
