@@ -65,13 +65,4 @@ xcf_3 OUT VSS sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
 xcf_4 OUT VSS sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
 xcf_5 OUT VSS sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
 
-* wire estimates
-cw_common common VSS 8f
-cw_tail_0 tail_0 VSS 1f
-cw_tail_1 tail_1 VSS 1f
-cw_mirror mirror VSS 6f
-cw_diode_mid diode_mid VSS 2f
-cw_sink_mid sink_mid VSS 2f
-cw_pb PB VDD 2f
-cw_pc PC VDD 2f
 .ends follower
