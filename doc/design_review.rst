@@ -147,3 +147,52 @@ Second reading
      - A sample that did not start ends with an error and no figure, so the
        row fails on the missing sample.
      - tests/test_measure.py (mismatch sample that did not start).
+
+Review of the first circuit
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 32 30 24
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix or reason for none
+     - Covered by
+   * - R11
+     - blocker
+     - On a 10 ms ramp at tt and ff_hot, and on a ramp that pauses below the
+       operating range at sf_cold, the release latch set before the core had
+       started, because Y took its power-on state from a capacitor to VDD.
+     - The latch and both capacitors are gone. The stack's disable DIS is
+       pulled up by a mirror of the sense chain (low-Vt devices gated by S and
+       VREF_CORE in series) and pulled down by a copy of that chain whose gates
+       sit on a pair replica's voltage, which is present from the first volt of
+       any ramp. The stack therefore runs whenever VREF_CORE or S is low, and
+       the release threshold follows the sense over process and temperature.
+     - ramp bench: rows ramp_slow_settle, ramp_slow_release,
+       ramp_pause_settle and ramp_pause_release at every corner, and the
+       ``make ramps`` and ``make stalled`` records in the crossings report.
+   * - R12
+     - minor
+     - tc and vref_sigma read VREF_CORE, so the follower's offset and drift
+       were outside both rows.
+     - Both benches read the VREF pin. tc prints core_tc_ppm and the mismatch
+       bench prints vref_core_mv beside it.
+     - rows tc and vref_sigma.
+   * - R13
+     - major for the layout
+     - Coupling that a layout adds from VDD into VREF_CORE, OUT or Cf lands on
+       the worst rejection, between 5 and 25 kHz.
+     - Each MIM names its top plate first and its bottom plate on its supply
+       (VSS for the filters and Cf, VDD for the PGC bypass, whose terminals
+       were swapped in the netlist to match). The drawn core and follower keep
+       VDD metal away from VREF_CORE, OUT and Cf.
+     - psrr and psrr_100hz on the extracted core and follower.
+   * - R14
+     - minor
+     - The iout command bench took only the V-to-I from signoff's netlist.
+     - The bench lists every block in its cell key and includes only the top
+       level from its schematic.
+     - rows iout_low and iout_high.

@@ -124,3 +124,22 @@ With the operating point taken from a power-up, ngspice solves a sweep's
 first point afresh, and at sf_cold it landed 4% off the settled output
 current, which read as a 3.8% compliance change. Fix: every DC sweep starts
 one step outside the range its figure reads.
+
+Release latch set by a slow ramp
+--------------------------------
+
+The second start-up held its disable low through a latch whose power-on
+state came from a capacitor between VDD and the sense node Y. A 10 ms ramp
+does not lift Y against leakage, so the latch PMOS turned on near
+VDD = 0.9 V at tt and disabled the stack while VREF_CORE was still at 1 mV.
+A pause below the operating range let Y droop the same way at sf_cold, and the
+bias loop then never started. Cause: a power-on state taken from a capacitor.
+Fix: no latch. DIS is a mirror of the sense chain against an always-on copy
+of that chain biased from a pair replica, so the stack's state follows the
+sense at any ramp. The first sizing of that copy, a native on DIS, varied 700
+times over the corners against 50 times for the sense chain and kept the
+stack on at ff_hot. The copy of the chain on the replica's voltage tracks it,
+and in ``signoff run signoff/majolica.toml`` the release falls after
+VREF_CORE and S are each above 0.59 of their final values at every corner
+(rows ramp_slow_release and ramp_pause_release).
+

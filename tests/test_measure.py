@@ -299,3 +299,17 @@ def test_ramp_bench_refuses_a_garbled_file(tmp_path):
     (tmp_path / "ramp.dat").write_text("0 0 0 0 0 0 0 0 0 0\n1e-5 0.1 nan? 0 0 0 0 0 0 0\n")
     with pytest.raises(measure.MeasureError):
         measure.bench_ramp(started_op(), tmp_path)
+
+
+def test_power_up_after_a_dip_counts_from_the_supply_return():
+    times, supply, vref, core, s, dis = power_up_case((0.2e-3, 0.6e-3), (0.3e-3, 1.1e-3))
+    dip = [0.6 if 3e-3 <= t < 3.2e-3 else v for t, v in zip(times, supply)]
+    vref = [0.15 if 3e-3 <= t < 3.5e-3 else v for t, v in zip(times, vref)]
+    figures = measure.power_up(times, dip, vref, core, s, dis)
+    assert figures["ramp_end_ms"] == pytest.approx(3.2, abs=0.011)
+    assert figures["settle_after_ms"] == pytest.approx(0.3, abs=0.02)
+
+
+def test_brownout_bench_refuses_a_missing_file(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.bench_brownout(started_op(), tmp_path)
