@@ -270,6 +270,7 @@ FAILING = {
     "release_fraction": 0.0,
     "settle_after_ms": 1e3,
     "tc_ppm": 1e4,
+    "core_tc_ppm": 1e4,
     "ls_pct_per_v": 1e3,
     "psrr_min_db": 0.0,
     "psrr_100hz_db": 0.0,
@@ -309,8 +310,8 @@ def bench_tc(op, folder):
     temperatures, (vref, vref_core) = read_table(folder / "tc.dat", 2)
     pin_scale, vref = within(temperatures, vref, 0.0, 70.0)
     core_scale, vref_core = within(temperatures, vref_core, 0.0, 70.0)
-    text = report({"tc_ppm": box_tc_ppm(pin_scale, vref)}, started(op))
-    return text + f"\ncore_tc_ppm = {box_tc_ppm(core_scale, vref_core):.6g}"
+    figures = {"tc_ppm": box_tc_ppm(pin_scale, vref), "core_tc_ppm": box_tc_ppm(core_scale, vref_core)}
+    return report(figures, started(op))
 
 
 def bench_line(op, folder):

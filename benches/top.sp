@@ -18,7 +18,6 @@ xcload vref 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 .control
 save v(vref) v(vdd) v(xdut.vref_core) v(xdut.s) v(xdut.pgc) v(xdut.vb) v(xdut.xcore.a) v(xdut.xcore.m67)
 + v(xdut.xstart.dis) i(vrail)
-+ @m.xdut.xcore.xm2.msky130_fd_pr__nfet_03v3_nvt[id]
 + @m.xdut.xstart.xmsd.msky130_fd_pr__pfet_01v8[id] @m.xdut.xstart.xmsy.msky130_fd_pr__pfet_01v8[id]
 + @m.xdut.xstart.xmdu.msky130_fd_pr__pfet_01v8[id] @m.xdut.xstart.xmrn.msky130_fd_pr__nfet_03v3_nvt[id]
 + @m.xload0.msky130_fd_pr__nfet_01v8[id] @m.xload1.msky130_fd_pr__nfet_01v8[id]
@@ -54,9 +53,6 @@ meas tran core_vsd_m3 find vsd_m3 at=4.5m
 meas tran core_vsd_m4 find vsd_m4 at=4.5m
 meas tran core_vds_m6 find vds_m6 at=4.5m
 meas tran core_vds_m7 find vds_m7 at=4.5m
-meas tran pair_current find @m.xdut.xcore.xm2.msky130_fd_pr__nfet_03v3_nvt[id] at=4.5m
-let pair_na = pair_current * 1e9
-echo pair_current_na = $&pair_na
 
 * start-up residual: stack, sense chain, its mirror and the replica
 let residual = abs(@m.xdut.xstart.xmsd.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xstart.xmsy.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xstart.xmdu.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xstart.xmrn.msky130_fd_pr__nfet_03v3_nvt[id])

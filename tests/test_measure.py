@@ -184,7 +184,8 @@ def test_bench_replaces_the_figure_when_not_started(tmp_path):
     (tmp_path / "tc.dat").write_text("".join(f"{t} {0.25 + t * 1e-5} {t} {0.25}\n" for t in temps))
     text = measure.bench_tc(started_op(iout2=0.0), tmp_path)
     assert "not started" in text
-    assert "tc_ppm = 10000" in text
+    assert "\ntc_ppm = 10000" in text
+    assert "core_tc_ppm = 10000" in text
 
 
 def test_mismatch_sample_that_did_not_start_gives_no_figure(tmp_path):
