@@ -14,7 +14,8 @@ from pathlib import Path
 
 IOUT_NOMINAL = 50e-9
 IOUT_WINDOW = 0.40
-VREF_WINDOW = 0.01
+# a dead follower sits far outside this, while a live one's mismatch offset (about 0.6 mV sigma) must pass
+VREF_WINDOW = 0.05
 FAIL_PCT = 100.0
 
 
@@ -66,7 +67,7 @@ def started(op):
         if abs(current / IOUT_NOMINAL - 1) > IOUT_WINDOW:
             return f"iout{k} = {current * 1e9:.2f} nA is outside 50 nA +-40%"
     if op["vref_core"] <= 0 or abs(op["vref"] / op["vref_core"] - 1) > VREF_WINDOW:
-        return f"vref = {op['vref']:.4f} V is not within 1% of vref_core = {op['vref_core']:.4f} V"
+        return f"vref = {op['vref']:.4f} V is not within 5% of vref_core = {op['vref_core']:.4f} V"
     return None
 
 

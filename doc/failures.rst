@@ -143,3 +143,15 @@ and in ``signoff run signoff/majolica.toml`` the release falls after
 VREF_CORE and S are each above 0.59 of their final values at every corner
 (rows ramp_slow_release and ramp_pause_release).
 
+
+Started guard refused a sample with a follower offset
+-----------------------------------------------------
+
+Once vref_sigma read the VREF pin, one of the 30 samples at tt gave no value,
+because its follower offset of 2.5 mV (1.1% of VREF) fell outside the 1%
+window that the operating-point guard allowed between VREF and VREF_CORE. The
+guard is there to refuse a circuit whose follower does not follow, and a dead
+follower sits tens of percent away. Cause: a window as narrow as the offset
+that the row has to measure. Fix: the guard allows 5%, and the row now counts
+that sample (0.0074 in ``signoff sim signoff/majolica.toml mismatch --corner
+tt`` with ref_core and follower extracted).

@@ -199,6 +199,16 @@ def test_mismatch_reads_the_pin_and_prints_the_core_beside_it(tmp_path):
     assert "vref_core_mv = 228" in text
 
 
+def test_mismatch_keeps_a_sample_whose_follower_has_a_large_offset(tmp_path):
+    text = measure.bench_mismatch(started_op(vref=0.2271, vref_core=0.2246), tmp_path)
+    assert "vref_mv = 227.1" in text
+
+
+def test_started_refuses_a_follower_that_does_not_follow():
+    assert measure.started(started_op(vref=0.018))
+    assert measure.started(started_op(vref=0.228 * 1.06))
+
+
 def test_command_line_fails_without_run_log(tmp_path):
     run = subprocess.run([sys.executable, str(ROOT / "benches" / "measure.py"), "tc"],
                          cwd=tmp_path, capture_output=True, text=True)
