@@ -49,8 +49,10 @@ pass device, whose drain is the input diode of the cascoded distribution
 mirror (node pb). The OTA tails come from that mirror, so the bias loop and
 the core are the two self-biased loops that the start-up kicks. The start-up
 is a diode stack that replicates the core pair. It kicks PGC until a detector
-sees VB come up, kicks PB through low-Vt devices whose sources sit on S, and
-disables its own stack once VREF_CORE and S have both risen.
+sees VB come up, and kicks PB through low-Vt devices whose sources sit on S.
+Its stack is disabled while a sense chain gated by VREF_CORE and S in series
+outweighs an always-on copy of that chain biased from a pair replica, so the
+stack runs whenever either is low, at any supply ramp.
 
 ngspice drops the body temperature coefficient of res_xhigh_po, so the vtoi
 scales its resistor's length with the card's polynomial through the
@@ -58,51 +60,68 @@ parameter tj, the junction temperature, which every corner sets.
 
 ## Results
 
-Figures from `signoff run signoff/majolica.toml`, all on the schematic (no
-block is drawn yet), at the four locked corners: tt (1.8 V, 27 C), ss_cold
-and sf_cold (1.62 V, 0 C, passives high) and ff_hot (1.98 V, 70 C, passives
-low).
+Each row has two figures at its worst corner. The schematic figure comes from
+`signoff sim signoff/majolica.toml top tc line psrr mismatch iout compliance
+loop_follower loop_vtoi ramp --schematic`, in which every block is its
+schematic. The extracted figure comes from `signoff run
+signoff/majolica.toml`, in which ref_core and follower are their extracted
+layouts and startup, vtoi and dist_mirror their schematics. The corners are
+the four locked ones: tt (1.8 V, 27 C), ss_cold and sf_cold (1.62 V, 0 C,
+passives high) and ff_hot (1.98 V, 70 C, passives low). The typical column is
+the extracted run.
 
-| Row | Limit | tt | Worst | Where |
+| Row | Limit | tt | Schematic, worst | Extracted, worst |
 |---|---|---|---|---|
-| function_tt, output error at typical | at most 10 % | 5.16 % | 5.16 % | tt |
-| function, output error | at most 40 % | 5.16 % | 24.2 % | ff_hot |
-| startup, VREF within 1% after a 100 us ramp | at most 2 ms | 0.52 ms | 1.41 ms | ss_cold |
-| idd, supply current, outputs loaded | at most 600 nA | 297 nA | 297 nA | tt |
-| tc, VREF_CORE box TC 0 to 70 C | at most 200 ppm/C | 41.6 ppm/C | 51.7 ppm/C | ss_cold |
-| line, buffered VREF | at most 0.5 %/V | 0.128 %/V | 0.149 %/V | ff_hot |
-| psrr, worst 10 Hz to 10 MHz | at least 34 dB | 48.9 dB | 46.9 dB | ss_cold |
-| psrr_100hz (stretch) | at least 65 dB | 71.0 dB | 68.9 dB | ss_cold |
-| vref_sigma, 30 fixed-seed samples | at most 0.03 | 0.0069 | 0.0069 | tt |
-| iout_low, 1.62 and 1.98 V, 0 and 70 C | at least 30 nA | 44.1 nA | 37.5 nA | ss_cold, 0 C, 1.98 V |
-| iout_high, 1.62 and 1.98 V, 0 and 70 C | at most 70 nA | 52.9 nA | 62.1 nA | ff_hot, 70 C, 1.98 V |
-| compliance, 0.2 to 1.4 V at 1.62 V (stretch) | at most 2 % | 0.03 % | 0.15 % | ff_hot |
-| pm_follower | at least 50 deg | 80.2 deg | 66.9 deg | ss_cold |
-| pm_vtoi | at least 50 deg | 79.5 deg | 79.5 deg | tt |
+| function_tt, output error at typical | at most 10 % | 5.16 % | 5.16 % (tt) | 5.16 % (tt) |
+| function, output error | at most 40 % | 5.16 % | 24.2 % (ff_hot) | 24.2 % (ff_hot) |
+| startup, VREF within 1% after a 100 us ramp | at most 2 ms | 0.52 ms | 1.45 ms (ss_cold) | 1.52 ms (ss_cold) |
+| idd, supply current, outputs loaded | at most 600 nA | 298 nA | 298 nA (tt) | 298 nA (tt) |
+| tc, VREF box TC 0 to 70 C | at most 200 ppm/C | 38.6 ppm/C | 47.8 ppm/C (ss_cold) | 48.9 ppm/C (ss_cold) |
+| line, buffered VREF | at most 0.5 %/V | 0.117 %/V | 0.149 %/V (ff_hot) | 0.136 %/V (ff_hot) |
+| psrr, worst 10 Hz to 10 MHz | at least 34 dB | 49.1 dB | 49.1 dB (tt) | 49.1 dB (tt) |
+| psrr_100hz (stretch) | at least 65 dB | 71.7 dB | 68.8 dB (ss_cold) | 68.3 dB (ss_cold) |
+| vref_sigma, VREF pin, 30 fixed-seed samples | at most 0.03 | 0.0074 | 0.0072 (tt) | 0.0074 (tt) |
+| iout_low, 1.62 and 1.98 V, 0 and 70 C | at least 30 nA | 44.3 nA | 38.1 nA (ss_cold, 0 C, 1.98 V) | 38.1 nA (ss_cold, 0 C, 1.62 V) |
+| iout_high, 1.62 and 1.98 V, 0 and 70 C | at most 70 nA | 53.5 nA | 62.1 nA (ff_hot, 70 C, 1.98 V) | 62.1 nA (ff_hot, 70 C, 1.98 V) |
+| compliance, 0.2 to 1.4 V at 1.62 V (stretch) | at most 2 % | 0.03 % | 0.15 % (ff_hot) | 0.15 % (ff_hot) |
+| pm_follower | at least 50 deg | 80.3 deg | 64.8 deg (ss_cold) | 65.8 deg (ss_cold) |
+| pm_vtoi | at least 50 deg | 79.9 deg | 79.2 deg (tt) | 79.9 deg (tt) |
+| ramp_slow_settle, VREF within 1% after a 10 ms ramp to 1.62 V ends | at most 0.5 ms | 0 ms | 0 ms | 0 ms |
+| ramp_slow_release, lower of VREF_CORE and S at release over final | at least 0.5 | 0.594 | 0.594 (tt) | 0.594 (tt) |
+| ramp_pause_settle, the same ramp paused 3 ms at 0.6 to 1.5 V | at most 0.5 ms | 0 ms | 0 ms | 0 ms |
+| ramp_pause_release | at least 0.5 | 0.597 | 0.597 (tt) | 0.597 (tt) |
 | model_vref, model_bench | | not built | | |
 
-Start-up and rejection on transistors at typical, shown by the two benches
-alone:
+The iout_high row's typical figure is the highest of its 0 and 70 C points.
+The drawn blocks have their own configurations, each with one row on that
+block alone and the other blocks from their schematics, and both end in
+SIGNOFF PASS in `signoff run` (zero DRC errors in KLayout's and Magic's
+decks, an LVS match).
 
-```
-signoff sim signoff/majolica.toml top --corner tt     # settle_ms = 0.52, idd_na = 297
-signoff sim signoff/majolica.toml psrr --corner tt    # psrr_min_db = 48.9, psrr_100hz_db = 71.0
-```
+| Block | Area | Row | tt | Worst |
+|---|---|---|---|---|
+| ref_core | 964 um2 | core_tc, VREF_CORE box TC, at most 200 ppm/C | 41.8 ppm/C | 51.8 ppm/C (ss_cold) |
+| follower | 13743 um2 | follower_pm, at least 50 deg | 80.3 deg | 64.1 deg (ss_cold) |
 
-`make headroom` (run outside CI, schematic) found VREF and every IOUT within
-1% of their 1.8 V values down to the sweep's floor of 1.40 V at both ss_cold
-and sf_cold. At 1.62 V the pass device keeps 0.41 V (ss_cold) and 0.37 V
-(sf_cold) between ID and S, and each output has 1.07 V and 1.12 V of VSD
-across its mirror and cascode with its load diode.
+The layouts are doc/ref_core.png and doc/follower.png, drawn by
+doc/layout_png.py. Power-up at four ramp rates, paused and stalled ramps, the
+brown-out and the crossings are recorded in doc/crossings.rst, with the
+commands that made them.
+
+`make headroom` (run outside CI, with ref_core and follower extracted) found VREF and every IOUT within 1% of their 1.8 V values
+down to the sweep's floor of 1.40 V at both ss_cold and sf_cold. At 1.62 V
+the pass device keeps 0.41 V (ss_cold) and 0.37 V (sf_cold) between ID and
+S, and each output has 1.07 V and 1.12 V of VSD across its mirror and
+cascode with its load diode.
 
 The AC and DC benches take their operating point from a 4 ms power-up of
 the whole circuit (ngspice's optran) rather than from hints, so that only a
 working start-up gives them a figure. signoff notes this on each such bench
 as an operating point found by the transient fallback.
 
-What is still open is listed in signoff/pending, which CI prints. The model,
-the drawn core and follower, their extracted rows, the datasheet, the noise
-estimate, the crossing runs and most planted faults are not built yet.
+What is still open is listed in signoff/pending, which CI prints: the model
+and its bench, the planted Cf fault that the model must see, the noise
+estimate and the datasheet.
 
 ## Use
 
@@ -111,22 +130,27 @@ estimate, the crossing runs and most planted faults are not built yet.
 | `make sim` | runs the whole circuit at typical (power-up bench) and prints its results |
 | `make check` | runs the project's tests and `signoff run` on each configuration in signoff/, as CI does |
 | `make headroom` | sweeps the supply from 1.98 down to 1.4 V at ss_cold and sf_cold and prints the lowest supply that holds VREF and every IOUT within 1% of their 1.8 V values |
+| `make gds` | builds build/gds/ref_core.gds and build/gds/follower.gds from the layout scripts |
+| `make ramps`, `make stalled`, `make brownout` | power-up records at the four locked corners |
+| `make crossings` | each block's shortest bench at the crossings of the specification's ranges |
 
 The project needs the `signoff` command, the project's sign-off tool, which is
 installed on the build machines. Its last line is the verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
 on the pending list. The other tools are ngspice 45 with the sky130A kit
-under PDK_ROOT, Python 3 with pytest, and GNU make.
+under PDK_ROOT, KLayout's Python module for the layout scripts, Python 3
+with pytest, and GNU make.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block, and the top |
+| layout/ | the klayout.db scripts of ref_core and follower |
 | benches/ | ngspice decks, the iout command bench and measure.py, which turns each deck's output into figures |
-| signoff/ | the configuration, the locked limits and the pending list |
+| signoff/ | the configurations, the locked limits and the pending list, with the crossings' configuration in signoff/crossings/ |
 | tests/ | tests of the measurements and of the resistor's temperature factor, with tests/cases/ for inputs written here and tests/faults/ for planted faults |
-| doc/ | the design review table and the design failure notes |
+| doc/ | the design review table, the design failure notes, the power-up and crossing records, and the layout pictures with their script |
 
 The repeated unit lines in the cells (the M1 units, the mirror units, the
 start-up's stack) were typed out with short throwaway scripts while the first
