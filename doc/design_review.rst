@@ -173,7 +173,8 @@ Review of the first circuit
        the release threshold follows the sense over process and temperature.
      - ramp bench: rows ramp_slow_settle, ramp_slow_release,
        ramp_pause_settle and ramp_pause_release at every corner, and the
-       ``make ramps`` and ``make stalled`` records in the crossings report.
+       ``make ramps`` and ``make stalled`` records in "Power-up records and
+       crossings".
    * - R12
      - minor
      - tc and vref_sigma read VREF_CORE, so the follower's offset and drift
