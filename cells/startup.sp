@@ -64,7 +64,7 @@ xmsy ys ys VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.
 xmdu DIS ys VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * dis pull-down: a copy of the sense chain on a pair replica's voltage, always on, so dis rests low
-* from the first volt of any ramp and the release threshold follows the sense over process and temperature
+* whenever the sense is down, at any ramp, and the release threshold follows the sense over corners
 xmrn VDD VSS dr VSS sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmrd dr dr VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmdd DIS dr dm VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
