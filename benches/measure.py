@@ -347,22 +347,19 @@ def bench_headroom(op, folder):
     return text + f"\nlowest_supply_v = {lowest_supply(supplies, series):.6g}"
 
 
-def bench_ramp(op, folder):
-    times, series = read_table(folder / "ramp.dat", 5)
-    reason = started(op)
-    if reason:
-        return report({"release_fraction": 0.0, "settle_after_ms": 0.0}, reason)
-    figures = power_up(times, *series)
-    return "\n".join(f"{name} = {value:.6g}" for name, value in figures.items())
+def power_up_bench(data):
+    def bench(op, folder):
+        times, series = read_table(folder / data, 5)
+        reason = started(op)
+        if reason:
+            return report({"release_fraction": 0.0, "settle_after_ms": 0.0}, reason)
+        figures = power_up(times, *series)
+        return "\n".join(f"{name} = {value:.6g}" for name, value in figures.items())
+    return bench
 
 
-def bench_brownout(op, folder):
-    times, series = read_table(folder / "brownout.dat", 5)
-    reason = started(op)
-    if reason:
-        return report({"release_fraction": 0.0, "settle_after_ms": 0.0}, reason)
-    figures = power_up(times, *series)
-    return "\n".join(f"{name} = {value:.6g}" for name, value in figures.items())
+bench_ramp = power_up_bench("ramp.dat")
+bench_brownout = power_up_bench("brownout.dat")
 
 
 def bench_mismatch(op, folder):
