@@ -2,8 +2,8 @@
 
 The row sets its own temperatures, so the corner's tj does not follow; this
 bench writes .param tj from SIGNOFF_TEMP after the header instead. signoff
-hands over the netlist of the vtoi, which holds the resistor; the other
-blocks are read from their schematics.
+hands over every block, as extracted where one is drawn, and only the top
+level is read from its schematic.
 """
 
 import os

@@ -252,18 +252,14 @@ def power_up(times, supply, vref, vref_core, s, dis, window=0.5e-3, band=0.01):
         raise MeasureError("dis never rises through half the supply")
     core_at = value_at(times, vref_core, release)
     s_at = value_at(times, s, release)
-    last = None
-    for t, v in zip(times, vref):
-        if abs(v - finals["vref"]) > band * finals["vref"]:
-            last = t
-    settled = 0.0 if last is None else max(0.0, last - ramp_end)
+    settled = max(0.0, settle_ms(times, vref, ramp_end, end - window, end, band))
     return {
         "ramp_end_ms": ramp_end * 1e3,
         "release_ms": release * 1e3,
         "vref_core_release_v": core_at,
         "s_release_v": s_at,
         "release_fraction": min(core_at / finals["vref_core"], s_at / finals["s"]),
-        "settle_after_ms": settled * 1e3,
+        "settle_after_ms": settled,
     }
 
 

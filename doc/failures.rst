@@ -136,12 +136,14 @@ A pause below the operating range let Y droop the same way at sf_cold, and the
 bias loop then never started. Cause: a power-on state taken from a capacitor.
 Fix: no latch. DIS is a mirror of the sense chain against an always-on copy
 of that chain biased from a pair replica, so the stack's state follows the
-sense at any ramp. The first sizing of that copy, a native on DIS, varied 700
-times over the corners against 50 times for the sense chain and kept the
-stack on at ff_hot. The copy of the chain on the replica's voltage tracks it,
+sense at any ramp. The first sizing of that copy, a native on DIS, kept the
+stack on at ff_hot: in a one-device operating-point probe at the four
+corners (schematic devices, a scratch deck that is not kept), its current
+moved 700 times across the corners against 50 times for the sense chain. The copy of the chain on the replica's voltage tracks it,
 and in ``signoff run signoff/majolica.toml`` the release falls after
 VREF_CORE and S are each above 0.59 of their final values at every corner
-(rows ramp_slow_release and ramp_pause_release).
+(rows ramp_slow_release and ramp_pause_release, 0.594 and 0.597 at tt,
+the same on the schematic and with ref_core and follower extracted).
 
 
 Started guard refused a sample with a follower offset
@@ -155,3 +157,18 @@ follower sits tens of percent away. Cause: a window as narrow as the offset
 that the row has to measure. Fix: the guard allows 5%, and the row now counts
 that sample (0.0074 in ``signoff sim signoff/majolica.toml mismatch --corner
 tt`` with ref_core and follower extracted).
+
+Drawn core lost rejection at 100 Hz
+-----------------------------------
+
+The first drawing of ref_core gave 1.56 dB less psrr_100hz at ss_cold than
+the schematic, in ``signoff run`` on a copy of signoff/majolica.toml with the
+core extracted. Taking the extracted capacitors out one at a time showed the
+cause: about 2.6 fF from PGC to VSS (0.9 fF of it the PGC bypass's met4
+strap), 1.2 fF from PGC to VB and 0.74 fF from VB to VDD. Fix: met1 meets the
+drains of M4 and M5 only at the near end of each contact strip, the two M4
+halves share one drain, met4 meets each MIM on a patch in its middle, and the
+PMOS row's well moved 1 um clear of the VB filter. That left 1.41 fF, 0.66 fF
+and 0.28 fF, and psrr_100hz at ss_cold went from 67.2 to 68.25 dB
+(extracted; the schematic gives 68.75 dB).
+
