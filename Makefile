@@ -2,12 +2,12 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim check test gds signoff headroom ramps brownout stalled crossings clean
+.PHONY: sim check test gds model signoff headroom ramps brownout stalled crossings curves noise clean
 
 sim:
 	signoff sim signoff/majolica.toml top --corner tt
 
-check: test gds signoff
+check: test gds model signoff
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -17,6 +17,15 @@ gds: build/gds/ref_core.gds build/gds/follower.gds
 build/gds/%.gds: layout/%.py
 	@mkdir -p build/gds
 	$(PYTHON_EXE) $< $@
+
+# real-number model and its testbench, compiled in Icarus
+MODEL := model/majolica_bias.sv
+
+model: build/model/majolica_bias_tb.vvp
+
+build/model/majolica_bias_tb.vvp: $(MODEL) model/majolica_bias_tb.sv
+	@mkdir -p build/model
+	iverilog -g2012 -Wall -o $@ $^
 
 signoff:
 	@for config in $(CONFIGS); do echo "== $$config"; signoff run $$config || exit 1; done
@@ -44,6 +53,22 @@ stalled:
 # each block's shortest bench at the crossings of the specification's ranges (outside CI)
 crossings:
 	signoff run -j 4 signoff/crossings/crossings.toml
+
+# datasheet curves from the extracted core and follower, drawn into doc/*.png (outside CI)
+CURVES_SIM := signoff sim -j 2 signoff/majolica.toml
+
+curves: gds
+	$(CURVES_SIM) tc --corner $(CORNERS) --out build/curves/tc
+	$(CURVES_SIM) line --corner $(CORNERS) --out build/curves/line
+	$(CURVES_SIM) psrr --corner $(CORNERS) --out build/curves/psrr
+	$(CURVES_SIM) ramp_record --corner $(CORNERS) --at tramp=100u --out build/curves/ramp_record
+	$(CURVES_SIM) compliance --corner $(CORNERS) --out build/curves/compliance
+	$(CURVES_SIM) mismatch --corner tt --samples 30 --out build/curves/mismatch
+	$(PYTHON) doc/curves.py build/curves doc
+
+# output noise estimate at tt from .noise, on the extracted core and follower (outside CI)
+noise: gds
+	signoff sim signoff/majolica.toml noise --corner tt --out build/noise
 
 clean:
 	rm -rf build

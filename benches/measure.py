@@ -362,7 +362,9 @@ def bench_mismatch(op, folder):
     reason = started(op)
     if reason:
         raise MeasureError(f"sample not started, no figure: {reason}")
-    return f"vref_mv = {op['vref'] * 1e3:.6g}\nvref_core_mv = {op['vref_core'] * 1e3:.6g}"
+    lines = [f"vref_mv = {op['vref'] * 1e3:.6g}", f"vref_core_mv = {op['vref_core'] * 1e3:.6g}"]
+    lines += [f"iout{k}_na = {abs(op[f'iout{k}']) * 1e9:.6g}" for k in range(4)]
+    return "\n".join(lines)
 
 
 BENCHES = {

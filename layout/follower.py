@@ -1,3 +1,4 @@
+import math
 import os
 import sys
 
@@ -93,18 +94,25 @@ def column_via(centre, y0, y1):
 
 
 # output capacitor, six units on one bottom plate
-cap_side, cap_pitch = 28.7, 29.7
-rect("met3", -2.0, -2.0, 2 * cap_pitch + cap_side + 2.0, cap_pitch + cap_side + 2.0)
+cf = 10e-12
+
+# unit side from cap_mim_m3_1 at the typical corner (F/um2 and F/um of edge)
+mim_area, mim_edge = 2.0e-15, 0.19e-15
+unit = cf / 6
+cap_side = round((math.sqrt(4 * mim_edge ** 2 + mim_area * unit) - 2 * mim_edge) / mim_area, 1)
+cap_pitch = cap_side + 1.0
+cap_right, cap_top = 2 * cap_pitch + cap_side, cap_pitch + cap_side
+
+rect("met3", -2.0, -2.0, cap_right + 2.0, cap_top + 2.0)
 for i in range(3):
     for j in range(2):
         cx, cy = i * cap_pitch, j * cap_pitch
         rect("capm", cx, cy, cx + cap_side, cy + cap_side)
         cuts("via3", cx + 0.5, cy + 0.5, cx + cap_side - 0.5, cy + cap_side - 0.5, pitch=2.0)
-rect("met4", 0, 0, 2 * cap_pitch + cap_side, cap_pitch + cap_side)
-cap_right = 2 * cap_pitch + cap_side
+rect("met4", 0, 0, cap_right, cap_top)
 
 # input pair, two rows of common-centroid units with a dummy at each end
-px, py = 4.0, 64.0
+px, py = 4.0, cap_top + 5.6
 pair_w, pair_l = 10.0, 2.5
 rows = {"lower": (py, "BAABBAAB"), "upper": (py + 12.0, "ABBAABBA")}
 buses = {
@@ -313,7 +321,7 @@ for net, (l0, l1) in links.items():
 
 # channel between the pair and the mirror
 rect("met1", channel["mirror"][0], my + 3.7, channel["mirror"][1], strip_y[1])
-rect("met1", channel["OUT"][0], 61.0, channel["OUT"][1], top_y + top_buses["OUT"][1])
+rect("met1", channel["OUT"][0], py - 3.0, channel["OUT"][1], top_y + top_buses["OUT"][1])
 for side, (y0, _) in rows.items():
     for net in ("mirror", "OUT"):
         b0, b1 = buses[side][net]
@@ -323,8 +331,8 @@ for net in ("mirror", "OUT"):
     stack(channel[net][0], top_y + b0, channel[net][1], top_y + b1, "met1", "met2")
 
 # output down to the capacitor's top plate
-stack(channel["OUT"][0], 61.0, channel["OUT"][1], 61.8, "met1", "met4")
-rect("met4", channel["OUT"][0], 20.0, channel["OUT"][1], 61.8)
+stack(channel["OUT"][0], py - 3.0, channel["OUT"][1], py - 2.2, "met1", "met4")
+rect("met4", channel["OUT"][0], cap_top - 1.0, channel["OUT"][1], py - 2.2)
 
 # substrate ring on VSS
 inner = top.dbbox()

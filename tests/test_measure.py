@@ -204,6 +204,20 @@ def test_mismatch_keeps_a_sample_whose_follower_has_a_large_offset(tmp_path):
     assert "vref_mv = 227.1" in text
 
 
+def test_mismatch_prints_each_output_current_in_na(tmp_path):
+    op = started_op(iout0=47.5e-9, iout1=-52.25e-9, iout2=49e-9, iout3=-44e-9)
+    text = measure.bench_mismatch(op, tmp_path)
+    assert "\niout0_na = 47.5\n" in text
+    assert "\niout1_na = 52.25\n" in text
+    assert "\niout2_na = 49\n" in text
+    assert text.endswith("\niout3_na = 44")
+
+
+def test_mismatch_sample_with_a_dead_output_gives_no_figure(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.bench_mismatch(started_op(iout3=1e-12), tmp_path)
+
+
 def test_started_refuses_a_follower_that_does_not_follow():
     assert measure.started(started_op(vref=0.018))
     assert measure.started(started_op(vref=0.228 * 1.06))
