@@ -304,7 +304,8 @@ def run_model(folder, params, points, corner_supply, corner_temperature, worst_h
     step_ns = min(1000.0, 1e9 / (200 * worst_hz))
     (folder / "majolica_bias_params.svh").write_text(
         format_params(params) + f"`define MAJOLICA_BIAS_STEP_NS {step_ns:.6g}\n")
-    (folder / "points.txt").write_text("".join(f"{t:g} {v:g}\n" for t, v in points))
+    ordered = sorted(set(points), key=lambda point: (point[1], point[0]))
+    (folder / "points.txt").write_text("".join(f"{t:g} {v:g}\n" for t, v in ordered))
     (folder / "tones.txt").write_text(f"100\n{worst_hz:.9g}\n")
     build = subprocess.run(
         ["iverilog", "-g2012", "-Wall", "-I", str(folder), "-o", str(folder / "probe.vvp"),

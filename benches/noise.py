@@ -8,7 +8,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from measure import MeasureError, read_op, started  # noqa: E402
+from measure import MeasureError, read_op, read_table, started  # noqa: E402
 
 LOW = 1.0
 HIGH = 10e6
@@ -22,23 +22,9 @@ RESISTOR = "sky130_fd_pr__res_xhigh_po"
 
 
 def read_spectrum(path):
-    path = Path(path)
-    if not path.exists():
-        raise MeasureError(f"missing data file {path}")
-    frequencies, densities = [], []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        if not line.strip():
-            continue
-        try:
-            fields = [float(x) for x in line.split()]
-        except ValueError as error:
-            raise MeasureError(f"{path}:{number}: unparsed line") from error
-        if len(fields) != 2 or not all(map(math.isfinite, fields)):
-            raise MeasureError(f"{path}:{number}: expected a frequency and a density")
-        frequencies.append(fields[0])
-        densities.append(fields[1])
-    if len(frequencies) < 2:
-        raise MeasureError(f"{path}: fewer than two points")
+    frequencies, (densities,) = read_table(path, 1)
+    if not all(map(math.isfinite, frequencies + densities)):
+        raise MeasureError(f"{path}: a frequency or density is not a number")
     if any(b <= a for a, b in zip(frequencies, frequencies[1:])):
         raise MeasureError(f"{path}: frequencies do not rise")
     return frequencies, densities

@@ -234,32 +234,23 @@ def legend(fig, labels):
     fig.legend(loc="outside upper center", ncols=columns, fontsize=7, frameon=False)
 
 
-def draw_temperature(curves, path):
-    fig, axes = figure()
-    lines(fig, axes, curves)
-    axes.set_xlabel("junction temperature (°C)")
-    axes.set_ylabel("VREF (mV)")
-    axes.set_xlim(*TEMPERATURES)
-    save(fig, path)
+def line_plot(xlabel, ylabel, span, log=False):
+    def draw(curves, path):
+        fig, axes = figure()
+        lines(fig, axes, curves)
+        if log:
+            axes.set_xscale("log")
+        axes.set_xlabel(xlabel)
+        axes.set_ylabel(ylabel)
+        axes.set_xlim(*span)
+        save(fig, path)
+    return draw
 
 
-def draw_supply(curves, path):
-    fig, axes = figure()
-    lines(fig, axes, curves)
-    axes.set_xlabel("VDD (V)")
-    axes.set_ylabel("VREF (mV)")
-    axes.set_xlim(*SUPPLIES)
-    save(fig, path)
-
-
-def draw_rejection(curves, path):
-    fig, axes = figure()
-    lines(fig, axes, curves)
-    axes.set_xscale("log")
-    axes.set_xlabel("frequency (Hz)")
-    axes.set_ylabel("supply rejection to VREF (dB)")
-    axes.set_xlim(*BAND)
-    save(fig, path)
+draw_temperature = line_plot("junction temperature (°C)", "VREF (mV)", TEMPERATURES)
+draw_supply = line_plot("VDD (V)", "VREF (mV)", SUPPLIES)
+draw_rejection = line_plot("frequency (Hz)", "supply rejection to VREF (dB)", BAND, log=True)
+draw_compliance = line_plot("IOUT0 node voltage (V)", "IOUT0 (nA)", NODE)
 
 
 def draw_power_up(curves, path):
@@ -275,15 +266,6 @@ def draw_power_up(curves, path):
     bottom.set_xlabel("time from the start of the 100 µs ramp (ms)")
     bottom.set_xlim(0, max(times[-1] for times, *_ in curves.values()))
     legend(fig, [label for *_, label in curves.values()])
-    save(fig, path)
-
-
-def draw_compliance(curves, path):
-    fig, axes = figure()
-    lines(fig, axes, curves)
-    axes.set_xlabel("IOUT0 node voltage (V)")
-    axes.set_ylabel("IOUT0 (nA)")
-    axes.set_xlim(*NODE)
     save(fig, path)
 
 

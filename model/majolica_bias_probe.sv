@@ -56,9 +56,14 @@ module majolica_bias_probe;
         file = $fopen(points_file, "r");
         if (file == 0) $fatal(1, "cannot read %s", points_file);
         while ($fscanf(file, "%f %f\n", point_temperature, point_supply) == 2) begin
+            // only a new supply needs the ripple filter to settle
             dut.tj = point_temperature;
-            vdd = point_supply;
-            wait_s(settle_s);
+            if (point_supply != vdd) begin
+                vdd = point_supply;
+                wait_s(settle_s);
+            end else begin
+                #(2.0 * STEP_NS);
+            end
             $fdisplay(out, "point %.6f %.6f %.9e %.9e %.9e %.9e %.9e",
                       point_temperature, point_supply, vref, iout[0], iout[1], iout[2], iout[3]);
         end

@@ -1,0 +1,411 @@
+majolica-bias datasheet
+=======================
+
+majolica-bias is a nanowatt voltage and current reference with bias
+distribution for the always-on domain of an edge-AI accelerator on SKY130. It
+takes the 1.8 V logic rail, draws about 300 nA, and delivers a buffered
+reference VREF of 0.224 V and four 50 nA bias currents. Ripple on the rail
+reaches VREF attenuated by at least 49 dB at every point from 10 Hz to 10 MHz
+at every characterised corner. There is no trim, and every figure below is
+untrimmed.
+
+The reference core is a native nfet_03v3_nvt with its gate on VSS above a
+diode-connected nfet_g5v0d10v5, fed through an NMOS cascode from a
+subthreshold pfet_01v8 mirror loop. The rail reaches the core's output only
+through the cascode's output resistance, which sets the supply rejection. A
+five-transistor PMOS-input follower with a 10 pF MIM capacitor on its output
+buffers the core to the VREF pin. A V-to-I converter forces the core voltage
+across a 4.7 Mohm res_xhigh_po resistor, and a cascoded PMOS mirror copies the
+resulting current to the four outputs. A diode-stack start-up kicks both
+self-biased loops and disables itself once the core voltage and the V-to-I's
+source node are both up.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Type
+     - Description
+   * - VDD
+     - supply
+     - always-on rail, 1.62 to 1.98 V
+   * - VSS
+     - ground
+     - substrate and return
+   * - VREF
+     - analog output
+     - buffered reference, 0.224 V at 27 C, for a capacitive load of about 1 pF
+   * - IOUT0 to IOUT3
+     - current outputs
+     - 50 nA each, sourced into a load held between 0.2 and 1.4 V
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Range
+   * - Supply
+     - 1.62 to 1.98 V
+   * - Junction temperature
+     - 0 to 70 C
+   * - Supply ramp at power-up
+     - 10 us to 10 ms from 0 V (pauses below the range are allowed)
+   * - VREF load
+     - 1 pF (characterised with a 22 by 22 um cap_mim_m3_1)
+   * - IOUT load
+     - a diode-connected nfet_01v8 of 2 by 4 um on each output
+
+Every figure was characterised with the rail fed through 10 ohm and 1 nH, at
+the four corners of the table below. The passives follow the process corner
+at the two cold corners (high) and the hot one (low).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - Supply
+     - Temperature
+     - Resistors and capacitors
+   * - tt
+     - typical
+     - 1.80 V
+     - 27 C
+     - typical
+   * - ss_cold
+     - slow
+     - 1.62 V
+     - 0 C
+     - high
+   * - sf_cold
+     - slow NMOS, fast PMOS
+     - 1.62 V
+     - 0 C
+     - high
+   * - ff_hot
+     - fast
+     - 1.98 V
+     - 70 C
+     - low
+
+Electrical characteristics
+--------------------------
+
+The limits are the specification's. A figure's source is the extraction when
+ref_core and follower are their extracted layouts with the start-up, the V-to-I
+and the mirror as schematics (every row of ``signoff run
+signoff/majolica.toml``, which CI runs on every landing), the schematic when
+every block is its schematic (``signoff sim ... --schematic``), and the model
+when it comes from the real-number model. The typical figure is at tt and the
+worst is the worst of the four corners, with its corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Typical
+     - Worst
+     - Source
+   * - VREF
+     -
+     - 223.96 mV
+     - see the curves
+     - extraction
+   * - Output error, worst of VREF against VREF_CORE and each IOUT against 50 nA
+     - at most 10 % at tt, 40 % at every corner
+     - 5.16 %
+     - 24.2 % (ff_hot)
+     - extraction
+   * - VREF within 1 % of final after a 100 us supply ramp
+     - at most 2 ms
+     - 0.52 ms
+     - 1.52 ms (ss_cold)
+     - extraction
+   * - Supply current, outputs loaded
+     - at most 600 nA at tt
+     - 298 nA
+     - tt only
+     - extraction
+   * - VREF temperature coefficient, box method, 0 to 70 C
+     - at most 200 ppm/C
+     - 38.6 ppm/C
+     - 48.9 ppm/C (ss_cold)
+     - extraction
+   * - VREF_CORE temperature coefficient, box method, 0 to 70 C
+     - at most 200 ppm/C
+     - 41.8 ppm/C
+     - 51.8 ppm/C (ss_cold)
+     - extraction (``signoff run signoff/ref_core.toml``)
+   * - Line sensitivity of VREF, 1.62 to 1.98 V
+     - at most 0.5 %/V
+     - 0.117 %/V
+     - 0.136 %/V (ff_hot)
+     - extraction
+   * - Supply rejection to VREF, worst point from 10 Hz to 10 MHz
+     - at least 34 dB
+     - 49.1 dB
+     - 49.1 dB (tt)
+     - extraction
+   * - Supply rejection to VREF at 100 Hz (stretch)
+     - at least 65 dB
+     - 71.7 dB
+     - 68.3 dB (ss_cold)
+     - extraction
+   * - VREF sigma over mean, 30 fixed-seed mismatch samples
+     - at most 3 %
+     - 0.74 %
+     - tt only
+     - extraction (0.72 % on the schematic)
+   * - Lowest output current, 1.62 and 1.98 V, 0 and 70 C
+     - at least 30 nA
+     - 44.3 nA
+     - 38.1 nA (ss_cold, 0 C, 1.62 V)
+     - extraction
+   * - Highest output current, 1.62 and 1.98 V, 0 and 70 C
+     - at most 70 nA
+     - 53.5 nA
+     - 62.1 nA (ff_hot, 70 C, 1.98 V)
+     - extraction
+   * - Output current change, node from 0.2 to 1.4 V at 1.62 V (stretch)
+     - at most 2 %
+     - 0.03 %
+     - 0.15 % (ff_hot)
+     - extraction
+   * - Follower phase margin
+     - at least 50 deg
+     - 80.3 deg
+     - 65.8 deg (ss_cold)
+     - extraction
+   * - V-to-I phase margin
+     - at least 50 deg
+     - 79.9 deg
+     - 79.9 deg (tt)
+     - extraction
+   * - VREF within 1 % after a 10 ms ramp to 1.62 V ends
+     - at most 0.5 ms
+     - 0 ms
+     - 0 ms
+     - extraction
+   * - VREF within 1 % after a 10 ms ramp paused 3 ms at 0.6, 0.9, 1.2 or 1.5 V
+     - at most 0.5 ms
+     - 0 ms
+     - 0 ms
+     - extraction
+   * - Model VREF against the transistors, 0 to 70 C, 1.62 to 1.98 V
+     - at most 2 mV
+     - 0.015 mV
+     - 0.015 mV (sf_cold)
+     - model against extraction
+   * - Failures in the model's own testbench
+     - none
+     - 0
+     - one run
+     - model
+   * - Output noise at VREF, 1 Hz to 10 MHz (estimate)
+     -
+     - 51.3 uV rms
+     - tt only
+     - extraction, ``make noise``
+   * - Lowest supply that keeps VREF and every IOUT within 1 % of their 1.8 V values
+     -
+     - 1.40 V or lower
+     - 1.40 V or lower (ss_cold, sf_cold)
+     - extraction, ``make headroom``
+
+The typical VREF is the operating point of the supply-rejection bench at tt.
+The release fraction rows of the start-up (the lower of VREF_CORE and the
+V-to-I's source node at release, over their final values) are at least 0.594
+on the slow ramp and 0.597 on the paused ramps, against a limit of 0.5. The
+1.40 V headroom figure is the floor of its sweep, so the circuit may hold to a
+lower supply. Power-up at other ramp rates, brown-out and the crossings of the
+ranges are recorded in the power-up records with their commands.
+
+Curves
+------
+
+The curves are drawn by doc/curves.py from the runs that ``make curves`` makes
+(``signoff sim -j 2 signoff/majolica.toml BENCH --out build/curves/BENCH`` at the
+four corners), with ref_core and follower extracted. The first point of each
+sweep lies outside the plotted range, because it is solved afresh and can sit
+off the settled state.
+
+.. figure:: vref_temperature.png
+
+   VREF against junction temperature (bench tc).
+
+.. figure:: vref_supply.png
+
+   VREF against supply (bench line).
+
+.. figure:: rejection.png
+
+   Supply rejection to VREF against frequency (bench psrr). The sweep has 20
+   points a decade, so the narrow peaks between 1 and 3 kHz are not resolved.
+
+.. figure:: power_up.png
+
+   Power-up after a 100 us ramp (bench ramp_record at tramp = 100 us). VREF
+   overshoots before it settles, by 60 % at ss_cold and by 10 to 14 % at the
+   other corners. At ss_cold VREF_CORE already stands at 0.42 V when the
+   start-up releases, 0.65 ms after the ramp starts.
+
+.. figure:: iout_compliance.png
+
+   Output current against the voltage of its node at 1.62 V (bench
+   compliance).
+
+.. figure:: vref_mismatch.png
+
+   VREF over 30 fixed-seed mismatch samples at tt (bench mismatch). The mean
+   is 223.40 mV and the sigma 1.66 mV. The output currents over the same
+   samples are 47.16, 47.22, 47.15 and 47.49 nA on average, with sigmas of
+   1.05, 1.10, 1.23 and 1.01 nA for IOUT0 to IOUT3.
+
+Real-number model
+-----------------
+
+model/majolica_bias.sv is a real-number SystemVerilog model of the top cell
+for Icarus Verilog (``iverilog -g2012``), with the same ports as reals. VREF is
+a quadratic in the junction temperature ``tj`` about 27 C with a supply slope
+about 1.8 V. The supply's deviation passes through one pole at the frequency
+of the rejection's worst point, with a zero placed so that the gain at that
+frequency is exactly the worst point's. Each output current is VREF_CORE, a
+second fitted polynomial, over the resistor with the card's body factor
+(tc1 = -1.47e-3 - 5e-7 rs, tc2 = 2.7e-6 about 25 C), times the mirror ratio of
+one. The outputs become valid once the supply has stayed above 1.62 V for the
+start-up delay, and read NaN whenever the supply is below the lowest supply of
+the headroom sweep. The model updates every STEP_NS (100 ns by default), so a
+tone on VDD is followed up to about 1/(20 STEP_NS).
+
+The model bench (``signoff sim signoff/majolica.toml model --corner ...``, and
+in CI within ``signoff run``) fits the parameters at each corner from transistor
+runs of the project's own benches on the extracted netlist: the temperature
+sweep at 0, 35 and 70 C at 1.62 and 1.98 V for the polynomials, the operating
+point at the corner for the resistor, the rejection sweep for its worst point,
+a 100 us power-up for the start-up delay and the headroom sweep. It writes
+them to majolica_bias_params.svh in its run folder as the macro
+``MAJOLICA_BIAS_PARAMS``, so that a chip's simulation can instantiate
+``majolica_bias #(`MAJOLICA_BIAS_PARAMS) ...``. It then runs the model in
+Icarus and compares VREF at the 39 other points of the 0 to 70 C sweeps at
+1.62, 1.8 and 1.98 V, and the output current at the far end of the
+temperature range.
+
+.. list-table:: Model against transistors (``signoff sim -j 2 signoff/majolica.toml model --corner tt,ss_cold,sf_cold,ff_hot``)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - sf_cold
+     - ff_hot
+   * - Worst VREF difference (mV)
+     - 0.015
+     - 0.013
+     - 0.015
+     - 0.015
+   * - Start-up delay, model and transistors (ms)
+     - 0.432, 0.431
+     - 1.423, 1.421
+     - 0.629, 0.629
+     - 0.260, 0.259
+   * - Rejection at 100 Hz, model and transistors (dB)
+     - 71.4, 71.7
+     - 71.7, 68.3
+     - 70.3, 70.3
+     - 70.9, 71.3
+   * - Rejection at the worst point, model and transistors (dB)
+     - 49.2, 49.1
+     - 50.0, 49.9
+     - 51.7, 51.6
+     - 51.7, 51.6
+   * - Worst point's frequency, the model's pole (kHz)
+     - 15.8
+     - 10.0
+     - 15.8
+     - 25.1
+   * - Output current at the far temperature, difference (%)
+     - 0.006 (70 C)
+     - 0.39 (70 C)
+     - 0.19 (70 C)
+     - 0.29 (0 C)
+
+The start-up delay agrees by construction on the 100 us ramp that it is fitted
+on. The 100 Hz rejection comes from the static supply slope, and at ss_cold it
+reads 3.4 dB better than the transistors, whose rejection already falls below
+1 kHz there. Above the worst point the model's rejection stays at most 3 dB
+below its worst figure, while the transistors' rises again, so the model is
+pessimistic there. The model holds no mismatch, noise or output compliance.
+
+Its testbench, model/majolica_bias_tb.sv, holds the model to its own equations
+with fixed parameters: VREF and every IOUT at 0, 27 and 70 C and at 1.62, 1.8
+and 1.98 V, the start-up delay after a 100 us ramp, the rejection of a 10 mV
+tone at 1 kHz and at the worst point, outputs that read not valid below the
+headroom supply and after a brown-out, and a power-up that fails on any
+unknown or NaN output once the delay has passed. It prints ``failures = 0`` in
+52 checks.
+
+Noise
+-----
+
+ngspice's devices are silent in a transient run, so the output noise is an
+estimate from .noise at tt, with ref_core and follower extracted (``make
+noise``, bench noise). ngspice keeps a behavioural resistor silent unless
+``enable_noisy_r`` is set before the deck is read, and res_xhigh_po's body is
+one, so the configuration sets it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at VREF
+     - Value
+   * - Integrated, 1 Hz to 10 MHz
+     - 51.3 uV rms
+   * - Density at 10 Hz
+     - 1218 nV/sqrt(Hz)
+   * - Density at 1 kHz
+     - 656 nV/sqrt(Hz)
+   * - Density at 100 kHz
+     - 11.3 nV/sqrt(Hz)
+
+The follower contributes 52 % of the noise power and the core 45 %. The largest
+single contributor is the core's native device (36 %), followed by the four
+sink units of the follower's mirror (4.3 % each). No device gives negative
+noise. The V-to-I's resistor makes noise at the expected 4kTR (its body and
+end resistances in the ratio of their values), and it gives 0.38 % of the
+noise power at VREF and 0.14 % at IOUT0's load, where the total is 428 uV rms.
+
+Layout
+------
+
+ref_core and follower are drawn by the klayout.db scripts layout/ref_core.py
+and layout/follower.py (``make gds``), and both are clean in DRC and match their
+schematics in LVS in their own configurations (``signoff run
+signoff/ref_core.toml`` and ``signoff run signoff/follower.toml``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Area
+     - Matching
+   * - ref_core
+     - 964 um2
+     - the native device in the middle of sixteen M1 units in one orientation, VSS dummies at each end, M3 and M4 halves in ABBA order with dummies
+   * - follower
+     - 13743 um2
+     - input pair in two rows of ABBA units with dummies, mirror in DSSDDSSD and ABBA order with dummies, Cf as six MIM units on one plate
+
+.. figure:: ref_core.png
+
+   ref_core (doc/layout_png.py).
+
+.. figure:: follower.png
+
+   follower (doc/layout_png.py).

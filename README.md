@@ -90,7 +90,8 @@ the extracted run.
 | ramp_slow_release, lower of VREF_CORE and S at release over final | at least 0.5 | 0.594 | 0.594 (tt) | 0.594 (tt) |
 | ramp_pause_settle, the same ramp paused 3 ms at 0.6 to 1.5 V | at most 0.5 ms | 0 ms | 0 ms | 0 ms |
 | ramp_pause_release | at least 0.5 | 0.597 | 0.597 (tt) | 0.597 (tt) |
-| model_vref, model_bench | | not built | | |
+| model_vref, model VREF against the transistors | at most 2 mV | 0.015 mV | | 0.015 mV (sf_cold) |
+| model_bench, failures in the model's testbench | none | 0 | | 0 (one run) |
 
 The iout_high row's typical figure is the highest of its 0 and 70 C points.
 The drawn blocks have their own configurations, each with one row on that
@@ -119,18 +120,28 @@ the whole circuit (ngspice's optran) rather than from hints, so that only a
 working start-up gives them a figure. signoff notes this on each such bench
 as an operating point found by the transient fallback.
 
-What is still open is listed in signoff/pending, which CI prints: the model
-and its bench, the planted Cf fault that the model must see, the noise
-estimate and the datasheet.
+The datasheet, doc/datasheet.rst, gives the pins, the operating conditions,
+every figure with its limit and source, the curves, the real-number model's
+agreement with the transistors and the output noise estimate.
+
+The real-number model, model/majolica_bias.sv, runs in Icarus Verilog. The
+model bench fits it to the extracted transistors at each corner and compares
+the two (row model_vref), and model/majolica_bias_tb.sv holds it to its own
+equations (row model_bench).
+
+What is still open is listed in signoff/pending, which CI prints.
 
 ## Use
 
 | Command | What it does |
 |---|---|
 | `make sim` | runs the whole circuit at typical (power-up bench) and prints its results |
-| `make check` | runs the project's tests and `signoff run` on each configuration in signoff/, as CI does |
+| `make check` | runs the project's tests, builds the layouts and the model, and runs `signoff run` on each configuration in signoff/, as CI does |
 | `make headroom` | sweeps the supply from 1.98 down to 1.4 V at ss_cold and sf_cold and prints the lowest supply that holds VREF and every IOUT within 1% of their 1.8 V values |
 | `make gds` | builds build/gds/ref_core.gds and build/gds/follower.gds from the layout scripts |
+| `make model` | compiles the real-number model and its testbench in Icarus |
+| `make noise` | output noise estimate at VREF and at IOUT0's load from .noise at tt |
+| `make curves` | reruns the datasheet's benches and redraws its curves in doc/ |
 | `make ramps`, `make stalled`, `make brownout` | power-up records at the four locked corners |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges |
 
@@ -138,8 +149,8 @@ The project needs the `signoff` command, the project's sign-off tool, which is
 installed on the build machines. Its last line is the verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
 on the pending list. The other tools are ngspice 45 with the sky130A kit
-under PDK_ROOT, KLayout's Python module for the layout scripts, Python 3
-with pytest, and GNU make.
+under PDK_ROOT, KLayout's Python module for the layout scripts, Icarus
+Verilog 13 for the model, Python 3 with pytest and matplotlib, and GNU make.
 
 ## Layout of the repository
 
@@ -147,10 +158,11 @@ with pytest, and GNU make.
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block, and the top |
 | layout/ | the klayout.db scripts of ref_core and follower |
-| benches/ | ngspice decks, the iout command bench and measure.py, which turns each deck's output into figures |
+| model/ | the real-number model, its testbench and the probe that the model bench drives |
+| benches/ | ngspice decks, the iout, model and noise scripts, and measure.py, which turns each deck's output into figures |
 | signoff/ | the configurations, the locked limits and the pending list, with the crossings' configuration in signoff/crossings/ |
 | tests/ | tests of the measurements and of the resistor's temperature factor, with tests/cases/ for inputs written here and tests/faults/ for planted faults |
-| doc/ | the design review table, the design failure notes, the power-up and crossing records, and the layout pictures with their script |
+| doc/ | the datasheet with its curves and their script, the design review table, the design failure notes, the power-up and crossing records, and the layout pictures with their script |
 
 The repeated unit lines in the cells (the M1 units, the mirror units, the
 start-up's stack) were typed out with short throwaway scripts while the first
