@@ -172,3 +172,16 @@ PMOS row's well moved 1 um clear of the VB filter. That left 1.41 fF, 0.66 fF
 and 0.28 fF, and psrr_100hz at ss_cold went from 67.2 to 68.25 dB
 (extracted; the schematic gives 68.75 dB).
 
+
+The V-to-I's resistor made no noise
+-----------------------------------
+
+The first noise run at tt showed only the end resistances of the V-to-I's
+res_xhigh_po in the noise at IOUT0's load, with nothing from the bodies.
+Cause: the card's body is a resistor whose value reads node voltages, which
+ngspice turns into a behavioural source that is silent in .noise unless
+``enable_noisy_r`` is set before the deck is read. Fix: [spice] init of
+signoff/majolica.toml sets it, and benches/noise.py refuses a run in which the
+bodies are silent. With it, the bodies' noise stands to the ends' in the ratio
+of their resistances (5264 against 5259), and the resistor gives 0.14 % of the
+noise power at IOUT0's load (``make noise``, extracted ref_core and follower).
