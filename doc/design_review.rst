@@ -106,8 +106,9 @@ First review
        sized for sf at 0 C draws a hundred times more at tt.
      - The stack is a replica of the core pair, so its current tracks the
        pair's, and a series PMOS breaks it on release.
-     - top bench prints startup_residual_na. The planted faults (a disable
-       driven from VDD, Cf typed as 100 pF) are pending.
+     - top bench prints startup_residual_na. The planted faults
+       startup_disable (a disable driven from VDD) and cf_100pf (Cf typed as
+       100 pF) both fail the startup row.
    * - R10
      - minor
      - R sized in drawn squares came out 22% high.
@@ -129,10 +130,10 @@ Second reading
      - The specification sets TC, line sensitivity and rejection on the
        extracted core, yet the locked rows run on schematics, so layout
        coupling into VREF_CORE would go unseen.
-     - Not built yet: the drawn core and follower come with their analog
-       configurations, which must carry tc, line and psrr rows at every
-       corner on the extracted netlists.
-     - listed in signoff/pending.
+     - ref_core and follower are drawn and carry layout keys in
+       signoff/majolica.toml, so every row there, tc, line and psrr among
+       them, runs on their extracted netlists at every corner.
+     - rows tc, line and psrr in ``signoff run signoff/majolica.toml``.
    * - 2
      - The start-up had no port from the V-to-I, so a design keeping to the
        ports would release the bias loop on SD, which its own kick forces.
