@@ -68,7 +68,7 @@ curves: gds
 
 # output noise estimate at tt from .noise, on the extracted core and follower (outside CI)
 noise: gds
-	signoff sim signoff/majolica.toml noise --corner tt --out build/noise
+	signoff sim signoff/noise/noise.toml noise --corner tt --out build/noise
 
 clean:
 	rm -rf build

@@ -356,9 +356,9 @@ Noise
 
 ngspice's devices are silent in a transient run, so the output noise is an
 estimate from .noise at tt, with ref_core and follower extracted (``make
-noise``, bench noise). ngspice keeps a behavioural resistor silent unless
-``enable_noisy_r`` is set before the deck is read, and res_xhigh_po's body is
-one, so the configuration sets it.
+noise``, which runs bench noise of signoff/noise/noise.toml). ngspice keeps a
+behavioural resistor silent unless ``enable_noisy_r`` is set before the deck
+is read, and res_xhigh_po's body is one, so that configuration sets it.
 
 .. list-table::
    :header-rows: 1

@@ -180,8 +180,15 @@ The first noise run at tt showed only the end resistances of the V-to-I's
 res_xhigh_po in the noise at IOUT0's load, with nothing from the bodies.
 Cause: the card's body is a resistor whose value reads node voltages, which
 ngspice turns into a behavioural source that is silent in .noise unless
-``enable_noisy_r`` is set before the deck is read. Fix: [spice] init of
-signoff/majolica.toml sets it, and benches/noise.py refuses a run in which the
-bodies are silent. With it, the bodies' noise stands to the ends' in the ratio
-of their resistances (5264 against 5259), and the resistor gives 0.14 % of the
-noise power at IOUT0's load (``make noise``, extracted ref_core and follower).
+``enable_noisy_r`` is set before the deck is read. Fix: the noise bench has
+its own configuration, signoff/noise/noise.toml, whose [spice] init sets it,
+and benches/noise.py refuses a run in which the bodies are silent. With it,
+the bodies' noise stands to the ends' in the ratio of their resistances (5264
+against 5259), and the resistor gives 0.14 % of the noise power at IOUT0's
+load (``make noise``, extracted ref_core and follower).
+
+The setting first went into signoff/majolica.toml, and the next ``signoff
+run`` read IOUT0 at ss_cold, 0 C, 1.62 V as 37.19 nA instead of 38.11 nA.
+The load device's own drain current was 38.08 nA in both runs, so only the
+current read through the 0 V probe in series with it had moved. That is why
+the setting stays out of the sign-off configuration.

@@ -160,7 +160,7 @@ Verilog 13 for the model, Python 3 with pytest and matplotlib, and GNU make.
 | layout/ | the klayout.db scripts of ref_core and follower |
 | model/ | the real-number model, its testbench and the probe that the model bench drives |
 | benches/ | ngspice decks, the iout, model and noise scripts, and measure.py, which turns each deck's output into figures |
-| signoff/ | the configurations, the locked limits and the pending list, with the crossings' configuration in signoff/crossings/ |
+| signoff/ | the configurations, the locked limits and the pending list, with the crossings' configuration in signoff/crossings/ and the noise estimate's in signoff/noise/ (both outside CI) |
 | tests/ | tests of the measurements and of the resistor's temperature factor, with tests/cases/ for inputs written here and tests/faults/ for planted faults |
 | doc/ | the datasheet with its curves and their script, the design review table, the design failure notes, the power-up and crossing records, and the layout pictures with their script |
 
