@@ -19,11 +19,9 @@ build/gds/%.gds: layout/%.py
 	$(PYTHON_EXE) $< $@
 
 # real-number model and its testbench, compiled in Icarus
-MODEL := model/majolica_bias.sv
-
 model: build/model/majolica_bias_tb.vvp
 
-build/model/majolica_bias_tb.vvp: $(MODEL) model/majolica_bias_tb.sv
+build/model/majolica_bias_tb.vvp: model/majolica_bias.sv model/majolica_bias_tb.sv
 	@mkdir -p build/model
 	iverilog -g2012 -Wall -o $@ $^
 

@@ -173,6 +173,15 @@ def rejection(gain):
     return -20 * math.log10(gain)
 
 
+def tone_rejection(tones, hz):
+    """Rejection of the tone played at hz, from the probe's tones keyed by their printed frequency."""
+    played = [key for key in tones if abs(key / hz - 1) < 1e-6]
+    if len(played) != 1:
+        raise MeasureError(f"the probe did not play a tone at {hz:g} Hz")
+    times, drive, response = zip(*tones[played[0]])
+    return rejection(tone_gain(list(times), list(drive), list(response), played[0]))
+
+
 def read_probe(path):
     """Ramp, points and tones that the probe wrote; the file must end with its end line."""
     path = Path(path)
@@ -306,7 +315,9 @@ def run_model(folder, params, points, corner_supply, corner_temperature, worst_h
         format_params(params) + f"`define MAJOLICA_BIAS_STEP_NS {step_ns:.6g}\n")
     ordered = sorted(set(points), key=lambda point: (point[1], point[0]))
     (folder / "points.txt").write_text("".join(f"{t:g} {v:g}\n" for t, v in ordered))
-    (folder / "tones.txt").write_text(f"100\n{worst_hz:.9g}\n")
+    # one tone serves both figures when the worst point is at 100 Hz
+    tones = [100.0] if abs(worst_hz / 100.0 - 1) < 1e-6 else [100.0, worst_hz]
+    (folder / "tones.txt").write_text("".join(f"{hz:.9g}\n" for hz in tones))
     build = subprocess.run(
         ["iverilog", "-g2012", "-Wall", "-I", str(folder), "-o", str(folder / "probe.vvp"),
          str(ROOT / "model/majolica_bias.sv"), str(ROOT / "model/majolica_bias_probe.sv")],
@@ -352,13 +363,8 @@ def main():
         error, where = worst_difference({point: values[0] for point, values in points.items()}, check)
         times, supply, vref = zip(*ramp)
         model_start_ms = start_delay_ms(list(times), list(supply), list(vref))
-        gains = {}
-        for hz, samples in tones.items():
-            t, drive, response = zip(*samples)
-            gains[hz] = rejection(tone_gain(list(t), list(drive), list(response), hz))
-        if len(gains) != 2:
-            raise MeasureError("the probe did not play both tones")
-        low_hz, worst_hz = sorted(gains)
+        at_100 = tone_rejection(tones, 100.0)
+        at_worst = tone_rejection(tones, runs["worst_hz"])
         transistor_far = sum(abs(runs["far_op"][f"iout{k}"]) for k in range(4)) / 4
         model_far = points[far][1]
         iout_error = abs(model_far / transistor_far - 1) * 100
@@ -372,9 +378,9 @@ def main():
         "vref_err_vdd": where[1],
         "start_model_ms": model_start_ms,
         "start_transistor_ms": runs["start_ms"],
-        "psrr_100hz_model_db": gains[low_hz],
+        "psrr_100hz_model_db": at_100,
         "psrr_100hz_transistor_db": runs["at_100_db"],
-        "psrr_worst_model_db": gains[worst_hz],
+        "psrr_worst_model_db": at_worst,
         "psrr_worst_transistor_db": runs["worst_db"],
         "psrr_pole_hz": runs["worst_hz"],
         "headroom_v": runs["headroom_v"],

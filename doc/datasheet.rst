@@ -6,8 +6,9 @@ distribution for the always-on domain of an edge-AI accelerator on SKY130. It
 takes the 1.8 V logic rail, draws about 300 nA, and delivers a buffered
 reference VREF of 0.224 V and four 50 nA bias currents. Ripple on the rail
 reaches VREF attenuated by at least 49 dB at every point from 10 Hz to 10 MHz
-at every characterised corner. There is no trim, and every figure below is
-untrimmed.
+at every characterised corner. These figures are the extracted ones of the
+table under Electrical characteristics. There is no trim, and every figure
+below is untrimmed.
 
 The reference core is a native nfet_03v3_nvt with its gate on VSS above a
 diode-connected nfet_g5v0d10v5, fed through an NMOS cascode from a

@@ -158,6 +158,27 @@ def test_tone_gain_fails_on_an_invalid_response():
         model.tone_gain(times, drive, response, 100.0)
 
 
+def played(*pairs):
+    tones = {}
+    for hz, gain in pairs:
+        times, drive, response = tone(hz, gain)
+        tones[hz] = list(zip(times, drive, response))
+    return tones
+
+
+@pytest.mark.parametrize("worst_hz", [10.0, 15848.9])
+def test_each_tone_is_read_at_its_own_frequency(worst_hz):
+    # the worst point below 100 Hz and above it, so neither order of the two tones can swap them
+    tones = played((100.0, 1e-3), (worst_hz, 1e-2))
+    assert model.tone_rejection(tones, 100.0) == pytest.approx(60.0, abs=1e-4)
+    assert model.tone_rejection(tones, worst_hz) == pytest.approx(40.0, abs=1e-4)
+
+
+def test_a_tone_that_was_not_played_fails():
+    with pytest.raises(MeasureError):
+        model.tone_rejection(played((100.0, 1e-3)), 15848.9)
+
+
 def test_rejection_fails_without_ripple():
     with pytest.raises(MeasureError):
         model.rejection(0.0)

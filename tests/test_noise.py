@@ -14,10 +14,17 @@ CASE = ROOT / "tests" / "cases" / "noise_run"
 DECADE_20 = [10 ** (k / 20) for k in range(141)]
 
 
+def write_spectrum(path, flicker, white):
+    """A wrdata table of flicker / f + white, in V^2/Hz, at 20 points a decade from 1 Hz to 10 MHz."""
+    path.write_text("".join(f" {f:.10e}  {flicker / f + white:.10e} \n" for f in DECADE_20))
+
+
 @pytest.fixture
 def run(tmp_path):
     folder = tmp_path / "run"
     shutil.copytree(CASE, folder)
+    write_spectrum(folder / "noise_vref.dat", 1e-12, 1e-16)
+    write_spectrum(folder / "noise_iout0.dat", 4e-12, 4e-16)
     return folder
 
 

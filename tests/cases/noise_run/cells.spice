@@ -1,5 +1,5 @@
 * The cells of bench noise
-* ref_core, extracted by Magic
+* ref_core with its devices named as in an extraction
 .subckt ref_core VDD VSS VREF_CORE PGC VB
 X1 VREF_CORE VREF_CORE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 ad=3.6 pd=20.72 as=3.6 ps=20.72 w=10 l=0.5
 X32 a VSS VREF_CORE VSS sky130_fd_pr__nfet_03v3_nvt ad=3.6 pd=20.72 as=3.6 ps=20.72 w=10 l=0.8
