@@ -90,8 +90,8 @@ the extracted run.
 | ramp_slow_release, lower of VREF_CORE and S at release over final | at least 0.5 | 0.594 | 0.594 (tt) | 0.594 (tt) |
 | ramp_pause_settle, the same ramp paused 3 ms at 0.6 to 1.5 V | at most 0.5 ms | 0 ms | 0 ms | 0 ms |
 | ramp_pause_release | at least 0.5 | 0.597 | 0.597 (tt) | 0.597 (tt) |
-| model_vref, model VREF against the transistors | at most 2 mV | 0.015 mV | | 0.015 mV (sf_cold) |
-| model_bench, failures in the model's testbench | none | 0 | | 0 (one run) |
+| model_vref, model VREF against the transistors | at most 2 mV | 0.015 mV | not run | 0.015 mV (sf_cold) |
+| model_bench, failures in the model's testbench | none | 0 | model only | 0 (one run) |
 
 The iout_high row's typical figure is the highest of its 0 and 70 C points.
 The drawn blocks have their own configurations, each with one row on that
