@@ -1,73 +1,10 @@
 import math
-import os
 import sys
 
-import klayout.db as db
+from sky130 import Cell
 
-LAYERS = {
-    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
-    "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20),
-    "via": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
-    "via3": (70, 44), "met4": (71, 20), "capm": (89, 44), "nsdm": (93, 44),
-    "psdm": (94, 20), "npc": (95, 20),
-}
-TEXTS = {"met1": (68, 5), "met2": (69, 5), "met4": (71, 5)}
-
-# cut size, pitch and the margin kept from the box that both layers fill
-CUTS = {
-    "licon": (0.17, 0.34, 0.08), "mcon": (0.17, 0.36, 0.06), "via": (0.15, 0.32, 0.085),
-    "via2": (0.2, 0.4, 0.085), "via3": (0.2, 0.4, 0.09),
-}
-METALS = ["li", "met1", "met2", "met3", "met4"]
-CUT_BELOW = {"li": "licon", "met1": "mcon", "met2": "via", "met3": "via2", "met4": "via3"}
-
-layout = db.Layout()
-layout.dbu = 0.001
-top = layout.create_cell("follower")
-index = {name: layout.layer(*pair) for name, pair in LAYERS.items()}
-
-
-def snap(value):
-    return round(value / 0.005) * 0.005
-
-
-def rect(name, x0, y0, x1, y1):
-    box = db.DBox(snap(min(x0, x1)), snap(min(y0, y1)), snap(max(x0, x1)), snap(max(y0, y1)))
-    top.shapes(index[name]).insert(box)
-
-
-def cuts(name, x0, y0, x1, y1, pitch=None):
-    size, step, margin = CUTS[name]
-    step = pitch or step
-    x0, y0, x1, y1 = x0 + margin, y0 + margin, x1 - margin, y1 - margin
-    nx = int((x1 - x0 - size) / step + 1e-6) + 1
-    ny = int((y1 - y0 - size) / step + 1e-6) + 1
-    if nx < 1 or ny < 1 or x1 - x0 < size - 1e-6 or y1 - y0 < size - 1e-6:
-        raise ValueError(f"no room for {name} in {x0:.3f} {y0:.3f} {x1:.3f} {y1:.3f}")
-    sx = snap(x0 + (x1 - x0 - size - (nx - 1) * step) / 2)
-    sy = snap(y0 + (y1 - y0 - size - (ny - 1) * step) / 2)
-    for i in range(nx):
-        for j in range(ny):
-            rect(name, sx + i * step, sy + j * step, sx + i * step + size, sy + j * step + size)
-
-
-def stack(x0, y0, x1, y1, low, high, base=False, pitch=None):
-    """metal from low to high over one box, with the cuts between them"""
-    levels = METALS[METALS.index(low):METALS.index(high) + 1]
-    for k, metal in enumerate(levels):
-        rect(metal, x0, y0, x1, y1)
-        if k > 0 or base:
-            cuts(CUT_BELOW[metal], x0, y0, x1, y1, pitch)
-
-
-def poly_contact(x0, y0, x1, y1, high="li"):
-    rect("poly", x0, y0, x1, y1)
-    rect("npc", x0 - 0.05, y0 - 0.05, x1 + 0.05, y1 + 0.05)
-    stack(x0, y0, x1, y1, "li", high, base=True)
-
-
-def label(name, text, x, y):
-    top.shapes(layout.layer(*TEXTS[name])).insert(db.DText(text, snap(x), snap(y)))
+cell = Cell("follower")
+rect, label, cuts, stack, poly_contact = cell.box, cell.label, cell.cuts, cell.stack, cell.poly_contact
 
 
 def row(x0, y0, width, lengths, sd=0.62):
@@ -335,7 +272,7 @@ stack(channel["OUT"][0], py - 3.0, channel["OUT"][1], py - 2.2, "met1", "met4")
 rect("met4", channel["OUT"][0], cap_top - 1.0, channel["OUT"][1], py - 2.2)
 
 # substrate ring on VSS
-inner = top.dbbox()
+inner = cell.top.dbbox()
 rl, rb, rr, rt = inner.left - 2.0, inner.bottom - 2.0, inner.right + 2.0, inner.top + 2.0
 for x0, y0, x1, y1 in ((rl, rb, rr, rb + 0.53), (rl, rt - 0.53, rr, rt),
                        (rl, rb, rl + 0.53, rt), (rr - 0.53, rb, rr, rt)):
@@ -369,6 +306,4 @@ label("met2", "PC", tx - 1.0, rt - 0.3)
 label("met4", "OUT", cap_right / 2, cap_side / 2)
 label("met1", "VSS", rl + 0.265, (rb + rt) / 2)
 
-out = sys.argv[1]
-os.makedirs(os.path.dirname(os.path.abspath(out)), exist_ok=True)
-layout.write(out)
+cell.write(sys.argv[1])

@@ -1,62 +1,13 @@
 import sys
-from pathlib import Path
 
-import klayout.db as db
+from sky130 import PADS, Cell
 
-LAYERS = {
-    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
-    "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20),
-    "via": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
-    "via3": (70, 44), "met4": (71, 20), "capm": (89, 44), "nsdm": (93, 44),
-    "psdm": (94, 20), "hvi": (75, 20), "lvtn": (125, 44), "lvid": (81, 60),
-    "npc": (95, 20),
-}
-LABELS = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
-
-layout = db.Layout()
-layout.dbu = 0.001
-top = layout.create_cell("ref_core")
-index = {name: layout.layer(*spec) for name, spec in LAYERS.items()}
+cell = Cell("ref_core")
+box, label, via = cell.box, cell.label, cell.via
 
 
-def nm(value):
-    return int(round(value * 1000))
-
-
-def box(layer, x1, y1, x2, y2):
-    top.shapes(index[layer]).insert(
-        db.Box(nm(min(x1, x2)), nm(min(y1, y2)), nm(max(x1, x2)), nm(max(y1, y2))))
-
-
-def label(layer, text, x, y):
-    top.shapes(layout.layer(*LABELS[layer])).insert(db.Text(text, db.Trans(nm(x), nm(y))))
-
-
-def cuts(layer, x1, y1, x2, y2, size, pitch):
-    """Square cuts of one size, centred in the box, at the given pitch."""
-    columns = max(1, int((x2 - x1 - size) / pitch + 1e-6) + 1)
-    rows = max(1, int((y2 - y1 - size) / pitch + 1e-6) + 1)
-    x0 = (x1 + x2) / 2 - (columns - 1) * pitch / 2
-    y0 = (y1 + y2) / 2 - (rows - 1) * pitch / 2
-    for i in range(columns):
-        for j in range(rows):
-            x, y = x0 + i * pitch, y0 + j * pitch
-            box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-
-# via stack pads, each sized for its layer's enclosure and area rules
-PADS = {"li": 0.33, "met1": 0.34, "met2": 0.4, "met3": 0.5, "met4": 0.5}
-CUTS = [("li", "mcon", 0.17, "met1"), ("met1", "via", 0.15, "met2"),
-        ("met2", "via2", 0.2, "met3"), ("met3", "via3", 0.2, "met4")]
-ORDER = ["li", "met1", "met2", "met3", "met4"]
-
-
-def stack(x, y, low, high):
-    for lower, cut, size, upper in CUTS[ORDER.index(low):ORDER.index(high)]:
-        box(cut, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-        for layer in (lower, upper):
-            half = PADS[layer] / 2
-            box(layer, x - half, y - half, x + half, y + half)
+def cuts(layer, x1, y1, x2, y2, pitch=None):
+    cell.cuts(layer, x1, y1, x2, y2, pitch, margin=0)
 
 
 SD = 0.36
@@ -78,14 +29,14 @@ def mos(x, y, w, l, head=None, source_end=None, drain_end=None):
     box("poly", gate[0], low, gate[1], high)
     if head:
         centre = y + w + 0.385 if head == "top" else y - 0.385
-        cuts("licon", gate[0] + 0.05, centre - 0.085, gate[1] - 0.05, centre + 0.085, 0.17, 0.34)
+        cuts("licon", gate[0] + 0.05, centre - 0.085, gate[1] - 0.05, centre + 0.085, 0.34)
     device = {"x": x, "right": right, "gate": gate, "y": y, "top": y + w,
               "source": (x + 0.04, x + 0.27), "drain": (right - 0.27, right - 0.04)}
     ranges = {None: (y + 0.12, y + w - 0.12), "bottom": (y + 0.12, y + STUB - 0.08),
               "top": (y + w - STUB + 0.08, y + w - 0.12)}
     for span, end in ((device["source"], source_end), (device["drain"], drain_end)):
         if end != "none":
-            cuts("licon", span[0], ranges[end][0], span[1], ranges[end][1], 0.17, 0.34)
+            cuts("licon", span[0], ranges[end][0], span[1], ranges[end][1], 0.34)
     return device
 
 
@@ -111,7 +62,7 @@ def bus(x1, x2, edge, side):
 def riser(span, y1, y2):
     """met1 over a li strip, joined by mcons."""
     x = centre(span)
-    cuts("mcon", x - 0.085, y1 + 0.05, x + 0.085, y2 - 0.05, 0.17, 0.8)
+    cuts("mcon", x - 0.085, y1 + 0.05, x + 0.085, y2 - 0.05, 0.8)
     box("met1", x - 0.17, y1, x + 0.17, y2)
 
 
@@ -123,7 +74,7 @@ def mim(x, y, side, **edges):
     box("capm", x, y, x + side, y + side)
     middle = (x + side / 2, y + side / 2)
     box("met4", middle[0] - 1.3, middle[1] - 1.3, middle[0] + 1.3, middle[1] + 1.3)
-    cuts("via3", middle[0] - 1.1, middle[1] - 1.1, middle[0] + 1.1, middle[1] + 1.1, 0.2, 0.6)
+    cuts("via3", middle[0] - 1.1, middle[1] - 1.1, middle[0] + 1.1, middle[1] + 1.1, 0.6)
     plate = {"left": x - 0.14, "bottom": y - 0.14, "right": x + side + 0.14, "top": y + side + 0.14}
     plate.update(edges)
     box("met3", plate["left"], plate["bottom"], plate["right"], plate["top"])
@@ -222,7 +173,7 @@ strip(m7["source"], Y_THIN - BUS[1], m7["top"] - 0.04)
 # m67 from M6's source to M7's drain, over the dummy
 m67_y = Y_THIN + 0.21
 riser(m6["source"], Y_THIN + 0.04, Y_THIN + 1.0)
-stack(centre(m7["drain"]), m67_y, "li", "met1")
+via(centre(m7["drain"]), m67_y, "li", "met1")
 box("met1", centre(m7["drain"]) - 0.17, m67_y - 0.17, centre(m6["source"]) + 0.17, m67_y + 0.17)
 
 box("nsdm", pair_left - 0.3, Y_PAIR - 0.3, pair_right + 0.3, pair_top + 0.3)
@@ -233,7 +184,7 @@ tap_rows = (Y_THIN - 0.6, Y_THIN - 0.28)
 for x1, x2 in ((RING, thin_left - 0.6), (thin_right + 0.6, WIDTH - RING)):
     box("tap", x1, tap_rows[0], x2, tap_rows[1])
     box("psdm", x1, tap_rows[0] - 0.125, x2 + 0.125, tap_rows[1] + 0.125)
-    cuts("licon", x1 + 0.2, tap_rows[0], x2 - 0.2, tap_rows[1], 0.17, 0.5)
+    cuts("licon", x1 + 0.2, tap_rows[0], x2 - 0.2, tap_rows[1], 0.5)
 
 # pmos row: dummy, M3, M4, M4, M3, dummy, each half of its device, in an n-well
 # The right half of each device is mirrored, so both devices see both current
@@ -265,10 +216,10 @@ bus(pmos_left, pmos_right, pmos_top, "top")
 # n-well tap strip under the vdd bus
 tap_y = (pmos_top + 0.75, pmos_top + 1.17)
 box("tap", pmos_left, tap_y[0], pmos_right, tap_y[1])
-cuts("licon", pmos_left + 0.1, tap_y[0] + 0.04, pmos_right - 0.1, tap_y[1] - 0.04, 0.17, 0.5)
+cuts("licon", pmos_left + 0.1, tap_y[0] + 0.04, pmos_right - 0.1, tap_y[1] - 0.04, 0.5)
 box("li", pmos_left, pmos_top + BUS[0], pmos_right, tap_y[1] + 0.08)
 vdd_y = (tap_y[0] + tap_y[1]) / 2
-cuts("mcon", pmos_left + 0.2, vdd_y - 0.085, pmos_right - 0.2, vdd_y + 0.085, 0.17, 0.5)
+cuts("mcon", pmos_left + 0.2, vdd_y - 0.085, pmos_right - 0.2, vdd_y + 0.085, 0.5)
 box("met1", pmos_left, vdd_y - 0.17, WIDTH - 0.9, vdd_y + 0.17)
 box("nsdm", pmos_left - 0.125, tap_y[0] - 0.125, pmos_right + 0.125, tap_y[1] + 0.125)
 box("psdm", pmos_left - 0.2, Y_PMOS - 0.2, pmos_right + 0.2, pmos_top + 0.3)
@@ -283,8 +234,8 @@ for ring_box in ([0, 0, WIDTH, RING], [0, HEIGHT - RING, WIDTH, HEIGHT],
     x1, y1, x2, y2 = ring_box
     if x2 - x1 < y2 - y1:
         y1, y2 = RING, HEIGHT - RING
-    cuts("licon", x1 + 0.08, y1 + 0.08, x2 - 0.08, y2 - 0.08, 0.17, 0.5)
-    cuts("mcon", x1 + 0.08, y1 + 0.08, x2 - 0.08, y2 - 0.08, 0.17, 0.5)
+    cuts("licon", x1 + 0.08, y1 + 0.08, x2 - 0.08, y2 - 0.08, 0.5)
+    cuts("mcon", x1 + 0.08, y1 + 0.08, x2 - 0.08, y2 - 0.08, 0.5)
 box("psdm", -0.125, -0.125, WIDTH + 0.125, RING + 0.125)
 box("psdm", -0.125, HEIGHT - RING - 0.125, WIDTH + 0.125, HEIGHT + 0.125)
 box("psdm", -0.125, -0.125, RING + 0.125, HEIGHT + 0.125)
@@ -303,43 +254,43 @@ box("met1", a_x - 0.17, pair_top - 0.2, a_x + 0.17, Y_THIN + 0.5)
 x = centre(m5["drain"])
 riser(m5["drain"], thin_top - 0.5, thin_top - 0.1)
 box("met1", x - 0.17, thin_top - 0.5, x + 0.17, pgc_y + 0.17)
-stack(x, pgc_y, "li", "met1")
+via(x, pgc_y, "li", "met1")
 
 x = centre(m4_left["drain"])
 riser(m4_left["drain"], Y_PMOS + 0.1, Y_PMOS + 0.5)
 box("met1", x - 0.17, vb_y - 0.17, x + 0.17, Y_PMOS + 0.5)
-stack(x, vb_y, "li", "met1")
+via(x, vb_y, "li", "met1")
 
 # filters and bypass
 upper_y = Y_PAIR + 12.5
 
 ref_plate = mim(VREF_X + PAD + PLATE_GAP + 0.14, Y_PAIR - 0.3, 11.0, bottom=0.0)
-stack(VREF_X, vref_y, "li", "met4")
+via(VREF_X, vref_y, "li", "met4")
 met4_path((VREF_X, vref_y), (ref_plate["middle"][0], vref_y), ref_plate["middle"])
 for x in (5.0, 7.0, 9.0, 11.0, 13.0):
-    stack(x, RING / 2, "met1", "met3")
+    via(x, RING / 2, "met1", "met3")
 
 a_plate = mim(ref_plate["right"] + PLATE_GAP + 0.14, A_CAP_Y, 5.0, bottom=0.0)
-stack(a_x, a_y, "met1", "met4")
+via(a_x, a_y, "met1", "met4")
 met4_path((a_x, a_y), (a_x, a_plate["middle"][1]), a_plate["middle"])
 for x in (a_plate["left"] + 1.0, a_plate["right"] - 1.0):
-    stack(x, RING / 2, "met1", "met3")
+    via(x, RING / 2, "met1", "met3")
 
 vb_plate = mim(1.0, upper_y, 7.0, left=0.0)
 vb_x = vb_plate["right"] + PLATE_GAP + PAD
 box("li", vb_x, thin_top + BUS[0], m6["x"], thin_top + BUS[1])
-stack(vb_x, vb_y, "li", "met4")
+via(vb_x, vb_y, "li", "met4")
 met4_path((vb_x, vb_y), (vb_plate["middle"][0], vb_y), vb_plate["middle"])
 for y in (vb_plate["bottom"] + 1.0, vb_plate["top"] - 1.0):
-    stack(RING / 2, y, "met1", "met3")
+    via(RING / 2, y, "met1", "met3")
 
 pgc_plate = mim(BYPASS_X, upper_y, 8.0, top=vdd_y + 0.4)
 pgc_x = pgc_plate["left"] - PLATE_GAP - PAD
 box("li", pmos_right, Y_PMOS - BUS[1], pgc_x, Y_PMOS - BUS[0])
-stack(pgc_x, pgc_y, "li", "met4")
+via(pgc_x, pgc_y, "li", "met4")
 met4_path((pgc_x, pgc_y), (pgc_plate["middle"][0], pgc_y), pgc_plate["middle"])
 for x in (1.0, 3.0, 5.0, 7.0):
-    stack(pgc_plate["left"] + x, vdd_y, "met1", "met3")
+    via(pgc_plate["left"] + x, vdd_y, "met1", "met3")
 
 # ports
 label("met1", "VSS", WIDTH / 2, RING / 2)
@@ -348,6 +299,4 @@ label("met2", "VREF_CORE", VREF_X, vref_y)
 label("met2", "PGC", pgc_x, pgc_y)
 label("met2", "VB", vb_x, vb_y)
 
-output = Path(sys.argv[1])
-output.parent.mkdir(parents=True, exist_ok=True)
-layout.write(str(output))
+cell.write(sys.argv[1])
