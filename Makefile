@@ -12,11 +12,18 @@ check: test gds model signoff
 test:
 	$(PYTHON) -m pytest -q tests
 
-gds: build/gds/ref_core.gds build/gds/follower.gds
+BLOCKS := ref_core startup follower vtoi dist_mirror
 
-build/gds/%.gds: layout/%.py
+gds: $(BLOCKS:%=build/gds/%.gds) build/law/vtoi.spice
+
+build/gds/%.gds: layout/%.py layout/sky130.py
 	@mkdir -p build/gds
 	$(PYTHON_EXE) $< $@
+
+# the extracted V-to-I with the resistor's temperature law put back on every segment
+build/law/vtoi.spice: build/gds/vtoi.gds layout/vtoi_law.py
+	signoff extract signoff/law/vtoi.toml vtoi --to build/law/raw
+	$(PYTHON) layout/vtoi_law.py build/law/raw/vtoi.spice $@
 
 # real-number model and its testbench, compiled in Icarus
 model: build/model/majolica_bias_tb.vvp

@@ -9,7 +9,7 @@ lrail rail_l vdd 1n
 xcore vdd 0 vref_core pgc vb ref_core
 xstart vdd 0 vref_core pgc vb pb s startup
 xfol vdd 0 vref_core vref vref pb pc follower
-xvi vdd 0 vref_core fb s ng pb pb pc vtoi
+xvi vdd 0 vref_core fb s ng pb pb pc vtoi law={1 + (-1.47e-3 - 5e-7*sw_sky130_fd_pr__res_xhigh_po_rs)*(tj - 25) + 2.7e-6*(tj - 25)**2}
 xmir vdd 0 pb pb pc iout0 iout1 iout2 iout3 dist_mirror
 vout0 iout0 iout0_d 0
 xload0 iout0_d iout0_d 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58

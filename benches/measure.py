@@ -14,8 +14,9 @@ from pathlib import Path
 
 IOUT_NOMINAL = 50e-9
 IOUT_WINDOW = 0.40
-# a dead follower sits far outside this, while a live one's mismatch offset (about 0.6 mV sigma) must pass
-VREF_WINDOW = 0.05
+# a dead follower sits far outside this, while a live one's mismatch offset (0.70 mV rms, 2.46 mV worst
+# in 30 samples at tt) must pass
+VREF_WINDOW = 0.02
 FAIL_PCT = 100.0
 
 
@@ -67,8 +68,30 @@ def started(op):
         if abs(current / IOUT_NOMINAL - 1) > IOUT_WINDOW:
             return f"iout{k} = {current * 1e9:.2f} nA is outside 50 nA +-40%"
     if op["vref_core"] <= 0 or abs(op["vref"] / op["vref_core"] - 1) > VREF_WINDOW:
-        return f"vref = {op['vref']:.4f} V is not within 5% of vref_core = {op['vref_core']:.4f} V"
+        return f"vref = {op['vref']:.4f} V is not within 2% of vref_core = {op['vref_core']:.4f} V"
     return None
+
+
+def still_kicking(op):
+    """Reason the start-up's stack is still on at the end, or None once dis has opened it."""
+    missing = [name for name in ("dis", "k", "vdd") if name not in op]
+    if missing:
+        raise MeasureError("operating point lacks " + ", ".join(missing))
+    if op["dis"] < 0.5 * op["vdd"]:
+        return f"the start-up is still kicking: dis = {op['dis']:.3f} V at {op['vdd']:.3f} V, k = {op['k']:.3f} V"
+    return None
+
+
+def stack_lines(op):
+    return [f"dis_v = {op['dis']:.6g}", f"stack_k_v = {op['k']:.6g}"]
+
+
+def overshoot_pct(times, volts, final_from, final_to):
+    """Highest point of the trace above its final value, in percent of it, or 0."""
+    final = mean_between(times, volts, final_from, final_to)
+    if final <= 0:
+        raise MeasureError("overshoot needs a positive final value")
+    return max(0.0, (max(volts) / final - 1) * 100)
 
 
 def relative_spread(scale, values, what):
@@ -260,10 +283,16 @@ def power_up(times, supply, vref, vref_core, s, dis, window=0.5e-3, band=0.01):
         "s_release_v": s_at,
         "release_fraction": min(core_at / finals["vref_core"], s_at / finals["s"]),
         "settle_after_ms": settled,
+        "vref_overshoot_pct": overshoot_pct(times, vref, end - window, end),
+        "vref_core_overshoot_pct": overshoot_pct(times, vref_core, end - window, end),
     }
 
 
 FAILING = {
+    "error_pct": FAIL_PCT,
+    "settle_ms": 1e3,
+    "idd_na": 1e6,
+    "vref_core_overshoot_pct": 1e3,
     "release_fraction": 0.0,
     "settle_after_ms": 1e3,
     "tc_ppm": 1e4,
@@ -276,10 +305,10 @@ FAILING = {
 }
 
 
-def report(figures, reason):
+def report(figures, reason, label="not started"):
     lines = []
     if reason:
-        lines.append(f"not started: {reason}")
+        lines.append(f"{label}: {reason}")
         figures = {name: FAILING[name] for name in figures}
     for name, value in figures.items():
         lines.append(f"{name} = {value:.6g}")
@@ -287,13 +316,16 @@ def report(figures, reason):
 
 
 def bench_top(op, folder):
-    times, (vref, supply) = read_table(folder / "top.dat", 2)
+    times, (vref, supply, vref_core) = read_table(folder / "top.dat", 3)
     figures = {
         "error_pct": error_pct(op),
         "settle_ms": settle_ms(times, vref),
         "idd_na": -mean_between(times, supply, 4e-3, 5e-3) * 1e9,
+        "vref_core_overshoot_pct": overshoot_pct(times, vref_core, 4.5e-3, 5e-3),
     }
-    return "\n".join(f"{name} = {value:.6g}" for name, value in figures.items())
+    lines = stack_lines(op)
+    lines.append(report(figures, still_kicking(op), "stack on"))
+    return "\n".join(lines)
 
 
 def within(scale, values, low, high):
@@ -346,11 +378,15 @@ def bench_headroom(op, folder):
 def power_up_bench(data):
     def bench(op, folder):
         times, series = read_table(folder / data, 5)
+        kicking = still_kicking(op)
+        lines = stack_lines(op)
         reason = started(op)
-        if reason:
-            return report({"release_fraction": 0.0, "settle_after_ms": 0.0}, reason)
-        figures = power_up(times, *series)
-        return "\n".join(f"{name} = {value:.6g}" for name, value in figures.items())
+        if reason or kicking:
+            failed = {"release_fraction": 0.0, "settle_after_ms": 0.0}
+            lines.append(report(failed, reason, "not started") if reason else report(failed, kicking, "stack on"))
+        else:
+            lines += [f"{name} = {value:.6g}" for name, value in power_up(times, *series).items()]
+        return "\n".join(lines)
     return bench
 
 

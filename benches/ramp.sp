@@ -24,8 +24,13 @@ xload0 iout0_d iout0_d 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.
 .meas tran op_iout2 find @m.xload2.msky130_fd_pr__nfet_01v8[id] at={tend + 2.9m}
 .meas tran op_iout3 find @m.xload3.msky130_fd_pr__nfet_01v8[id] at={tend + 2.9m}
 
+* start-up state at the end: dis high opens the stack, whose diodes hold k
+.meas tran op_dis find v(xdut.xstart.dis) at={tend + 2.9m}
+.meas tran op_k find v(xdut.xstart.k) at={tend + 2.9m}
+.meas tran op_vdd find v(vdd) at={tend + 2.9m}
+
 .control
-save v(vdd) v(vref) v(xdut.vref_core) v(xdut.s) v(xdut.xstart.dis) i(vout0)
+save v(vdd) v(vref) v(xdut.vref_core) v(xdut.s) v(xdut.xstart.dis) v(xdut.xstart.k) i(vout0)
 + @m.xload1.msky130_fd_pr__nfet_01v8[id] @m.xload2.msky130_fd_pr__nfet_01v8[id] @m.xload3.msky130_fd_pr__nfet_01v8[id]
 run
 wrdata ramp.dat v(vdd) v(vref) v(xdut.vref_core) v(xdut.s) v(xdut.xstart.dis)

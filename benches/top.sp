@@ -17,9 +17,7 @@ xcload vref 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 .control
 save v(vref) v(vdd) v(xdut.vref_core) v(xdut.s) v(xdut.pgc) v(xdut.vb) v(xdut.xcore.a) v(xdut.xcore.m67)
-+ v(xdut.xstart.dis) i(vrail)
-+ @m.xdut.xstart.xmsd.msky130_fd_pr__pfet_01v8[id] @m.xdut.xstart.xmsy.msky130_fd_pr__pfet_01v8[id]
-+ @m.xdut.xstart.xmdu.msky130_fd_pr__pfet_01v8[id] @m.xdut.xstart.xmrn.msky130_fd_pr__nfet_03v3_nvt[id]
++ v(xdut.xstart.dis) v(xdut.xstart.k) i(vrail)
 + @m.xload0.msky130_fd_pr__nfet_01v8[id] @m.xload1.msky130_fd_pr__nfet_01v8[id]
 + @m.xload2.msky130_fd_pr__nfet_01v8[id] @m.xload3.msky130_fd_pr__nfet_01v8[id]
 tran 1u 5m 0 5u
@@ -54,15 +52,14 @@ meas tran core_vsd_m4 find vsd_m4 at=4.5m
 meas tran core_vds_m6 find vds_m6 at=4.5m
 meas tran core_vds_m7 find vds_m7 at=4.5m
 
-* start-up residual: stack, sense chain, its mirror and the replica
-let residual = abs(@m.xdut.xstart.xmsd.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xstart.xmsy.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xstart.xmdu.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xstart.xmrn.msky130_fd_pr__nfet_03v3_nvt[id])
-meas tran startup_residual avg residual from=4m to=5m
-let startup_residual_na = startup_residual * 1e9
-echo startup_residual_na = $&startup_residual_na
+* start-up state at 4.5 ms: dis high opens the stack, whose diodes hold k
+meas tran op_dis find v(xdut.xstart.dis) at=4.5m
+meas tran op_k find v(xdut.xstart.k) at=4.5m
+meas tran op_vdd find v(vdd) at=4.5m
 
 echo vref_core_v = $&op_vref_core
 echo vref_v = $&op_vref
 echo s_v = $&op_s
-wrdata top.dat v(vref) i(vrail)
+wrdata top.dat v(vref) i(vrail) v(xdut.vref_core)
 .endc
 .end

@@ -4,6 +4,7 @@ xcore VDD VSS vref_core pgc vb ref_core
 xstart VDD VSS vref_core pgc vb pb s startup
 xfol VDD VSS vref_core VREF VREF pb pc follower
 * the distribution input diode closes here: the pass device's drain, id, is pb
-xvi VDD VSS vref_core s s ng pb pb pc vtoi
+* law is the resistor card's body factor at tj, which ngspice drops from the card itself
+xvi VDD VSS vref_core s s ng pb pb pc vtoi law={1 + (-1.47e-3 - 5e-7*sw_sky130_fd_pr__res_xhigh_po_rs)*(tj - 25) + 2.7e-6*(tj - 25)**2}
 xmir VDD VSS pb pb pc IOUT0 IOUT1 IOUT2 IOUT3 dist_mirror
 .ends majolica_bias

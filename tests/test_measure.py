@@ -338,3 +338,86 @@ def test_power_up_after_a_dip_counts_from_the_supply_return():
 def test_brownout_bench_refuses_a_missing_file(tmp_path):
     with pytest.raises(measure.MeasureError):
         measure.bench_brownout(started_op(), tmp_path)
+
+
+# started guard: 2% of vref_core keeps a follower's worst mismatch offset and refuses a broken one
+def test_started_keeps_a_2p5_mv_offset():
+    assert measure.started(started_op(vref_core=0.224, vref=0.2265)) is None
+    assert measure.started(started_op(vref_core=0.224, vref=0.2215)) is None
+
+
+def test_started_refuses_a_5_mv_offset():
+    assert "within 2%" in measure.started(started_op(vref_core=0.224, vref=0.229))
+    assert "within 2%" in measure.started(started_op(vref_core=0.224, vref=0.219))
+
+
+def stack_op(**changes):
+    op = started_op(dis=1.79, k=0.004, vdd=1.8)
+    op.update(changes)
+    return op
+
+
+def test_still_kicking_reads_dis_against_half_the_supply():
+    assert measure.still_kicking(stack_op()) is None
+    assert "still kicking" in measure.still_kicking(stack_op(dis=0.02, k=0.26))
+    assert "still kicking" in measure.still_kicking(stack_op(dis=0.89))
+
+
+def test_still_kicking_needs_dis_and_k():
+    op = stack_op()
+    del op["k"]
+    with pytest.raises(measure.MeasureError):
+        measure.still_kicking(op)
+
+
+@pytest.mark.parametrize("peak_at", [0.5e-3, 2e-3])
+def test_overshoot_known_answer_wherever_the_peak_is(peak_at):
+    times = [k * 1e-5 for k in range(501)]
+    volts = [0.45 if abs(t - peak_at) < 5e-6 else 0.225 for t in times]
+    assert measure.overshoot_pct(times, volts, 4.5e-3, 5e-3) == pytest.approx(100.0, rel=1e-6)
+
+
+def test_overshoot_of_a_trace_from_below_is_zero():
+    times = [k * 1e-5 for k in range(501)]
+    volts = [min(t / 1e-3, 1.0) * 0.225 for t in times]
+    assert measure.overshoot_pct(times, volts, 4.5e-3, 5e-3) == 0.0
+
+
+def top_dat(path, settle=1.2e-3, peak=0.45):
+    lines = []
+    for k in range(501):
+        t = k * 1e-5
+        vref = 0.224 if t >= settle else 0.1
+        core = peak if abs(t - 0.6e-3) < 5e-6 else 0.224
+        lines.append(f"{t} {vref} {t} {-300e-9} {t} {core}\n")
+    path.write_text("".join(lines))
+
+
+def test_top_bench_prints_the_stack_state_and_overshoot(tmp_path):
+    top_dat(tmp_path / "top.dat")
+    text = measure.bench_top(stack_op(vref_core=0.224, vref=0.2241), tmp_path)
+    assert text.startswith("dis_v = 1.79\nstack_k_v = 0.004\n")
+    assert "\nsettle_ms = 1.2\n" in text
+    assert "\nidd_na = 300\n" in text
+    assert text.endswith("vref_core_overshoot_pct = 100.893")
+
+
+def test_top_bench_fails_every_figure_while_the_stack_stays_on(tmp_path):
+    top_dat(tmp_path / "top.dat")
+    text = measure.bench_top(stack_op(vref_core=0.224, vref=0.2241, dis=0.01, k=0.26), tmp_path)
+    assert "stack on: the start-up is still kicking" in text
+    assert "\nsettle_ms = 1000\n" in text
+    assert "\nerror_pct = 100\n" in text
+
+
+def test_ramp_bench_fails_its_figures_while_the_stack_stays_on(tmp_path):
+    times, supply, vref, core, s, dis = power_up_case((0.2e-3, 0.6e-3), (0.3e-3, 1.1e-3))
+    columns = (supply, vref, core, s, dis)
+    (tmp_path / "ramp.dat").write_text("".join(
+        " ".join(f"{t} {series[k]}" for series in columns) + "\n" for k, t in enumerate(times)))
+    good = measure.bench_ramp(stack_op(), tmp_path)
+    assert "\nrelease_fraction = 0.7" in good
+    stuck = measure.bench_ramp(stack_op(dis=0.0, k=0.26), tmp_path)
+    assert "stack on" in stuck
+    assert "\nrelease_fraction = 0\n" in stuck
+    assert stuck.endswith("settle_after_ms = 1000")

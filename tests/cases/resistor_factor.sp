@@ -16,7 +16,7 @@ vdd vdd 0 1.8
 vs s 0 0.228
 vng ng 0 0
 vpb pb 0 1.8
-xvi vdd 0 vdd s s ng id pb pb vtoi
+xvi vdd 0 vdd s s ng id pb pb vtoi law={1 + (-1.47e-3 - 5e-7*sw_sky130_fd_pr__res_xhigh_po_rs)*(tj - 25) + 2.7e-6*(tj - 25)**2}
 vid id 0 1.0
 
 .control

@@ -1,0 +1,6 @@
+* vtoi, extracted by Magic
+.subckt vtoi VDD VSS IN FB S NG ID PB PC
+X1 ID NG S VSS sky130_fd_pr__nfet_01v8 ad=1.45 pd=10.58 as=1.45 ps=10.58 w=5 l=1
+X3 NG VSS sky130_fd_pr__cap_mim_m3_1 l=21 w=21
+C0 NG VSS 4.2f
+.ends
