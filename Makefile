@@ -2,15 +2,23 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim check test gds model signoff headroom ramps brownout stalled crossings curves noise clean
+.PHONY: setup sim check test gds model signoff headroom ramps brownout stalled crossings curves noise clean
 
-sim:
+sim: setup gds
 	signoff sim signoff/majolica.toml top --corner tt
 
-check: test gds model signoff
+check: setup test gds model signoff
 
-test:
+test: setup
 	$(PYTHON) -m pytest -q tests
+
+# what the benches, tests, layouts and model need besides signoff, installed where missing
+setup:
+	@command -v iverilog >/dev/null || (apt-get update -q && apt-get install -y -q iverilog)
+	@$(PYTHON) -c "import pytest, matplotlib" 2>/dev/null || \
+		$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check pytest matplotlib
+	@$(PYTHON_EXE) -c "import klayout.db" 2>/dev/null || \
+		$(PYTHON_EXE) -m pip install --quiet --no-cache-dir --disable-pip-version-check klayout
 
 BLOCKS := ref_core startup follower vtoi dist_mirror
 
@@ -26,7 +34,7 @@ build/law/vtoi.spice: build/gds/vtoi.gds layout/vtoi_law.py
 	$(PYTHON) layout/vtoi_law.py build/law/raw/vtoi.spice $@
 
 # real-number model and its testbench, compiled in Icarus
-model: build/model/majolica_bias_tb.vvp
+model: setup build/model/majolica_bias_tb.vvp
 
 build/model/majolica_bias_tb.vvp: model/majolica_bias.sv model/majolica_bias_tb.sv
 	@mkdir -p build/model
@@ -36,27 +44,27 @@ signoff:
 	@for config in $(CONFIGS); do echo "== $$config"; signoff run $$config || exit 1; done
 
 # lowest supply that keeps vref and every iout within 1% of their 1.8 V values (outside CI)
-headroom:
+headroom: gds
 	signoff sim signoff/majolica.toml headroom --corner ss_cold
 	signoff sim signoff/majolica.toml headroom --corner sf_cold
 
 CORNERS := tt,ss_cold,sf_cold,ff_hot
 
 # power-up at four ramp rates, and at a 1 ms slope that pauses 3 ms below the operating range (outside CI)
-ramps:
+ramps: gds
 	signoff sim -j 4 signoff/majolica.toml ramp_record --corner $(CORNERS) --at tramp=10u,100u,1m,10m
 	signoff sim -j 4 signoff/majolica.toml ramp_record --corner $(CORNERS) --at tramp=1m --at tpause=3m --at vpause=0.6,0.9,1.2,1.5
 
 # supply from its corner value to 0.6 V for 200 us and back (outside CI)
-brownout:
+brownout: gds
 	signoff sim -j 4 signoff/majolica.toml brownout --corner $(CORNERS)
 
 # 100 us slope held at 1.2 V for 1 ms (outside CI)
-stalled:
+stalled: gds
 	signoff sim -j 4 signoff/majolica.toml ramp_record --corner $(CORNERS) --at tramp=100u --at vpause=1.2 --at tpause=1m
 
 # each block's shortest bench at the crossings of the specification's ranges (outside CI)
-crossings:
+crossings: gds
 	signoff run -j 4 signoff/crossings/crossings.toml
 
 # datasheet curves from the extracted core and follower, drawn into doc/*.png (outside CI)

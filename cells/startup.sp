@@ -46,16 +46,17 @@ xmkx PGC VBN kc VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 p
 xmvp VBN g1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmvn VBN VB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* bias loop kick at pb, eight low-vt devices that pull tens of nanoamps at ss and 0 C against the
-* mirror's gate capacitance, its source on s, so it fades about 700 x once i_r flows
-xmkb_0 PB K S VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xmkb_1 PB K S VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xmkb_2 PB K S VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xmkb_3 PB K S VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xmkb_4 PB K S VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xmkb_5 PB K S VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xmkb_6 PB K S VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xmkb_7 PB K S VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* bias loop kick at pb, eight low-vt devices, its source on s, so it fades once i_r flows
+* w = 40 so the ota tails turn on soon after the core: at w = 20 and fs, 1.62 V, 0 C they came
+* on about 0.25 ms after it, and the follower pair's charge then lifted vref_core to 0.47 V
+xmkb_0 PB K S VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xmkb_1 PB K S VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xmkb_2 PB K S VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xmkb_3 PB K S VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xmkb_4 PB K S VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xmkb_5 PB K S VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xmkb_6 PB K S VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xmkb_7 PB K S VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * sense: vref_core and s in series, mirrored onto dis, so the stack is off only while both are up
 * the vref_core side is four times wider, so s alone sets the trip in subthreshold
@@ -94,16 +95,4 @@ xmdn_0 dm dr VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58
 xmdn_1 dm dr VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmdn_2 dm dr VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmdn_3 dm dr VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-* wire estimates
-cw_g1 g1 VDD 2f
-cw_t2 t2 VSS 2f
-cw_k K VSS 4f
-cw_kc kc VSS 1f
-cw_vbn VBN VSS 1f
-cw_ys ys VDD 1f
-cw_sn sn VSS 1f
-cw_dr dr VSS 1f
-cw_dm dm VSS 1f
-cw_dis DIS VSS 1f
 .ends startup
