@@ -198,3 +198,75 @@ Review of the first circuit
      - The bench lists every block in its cell key and includes only the top
        level from its schematic.
      - rows iout_low and iout_high.
+
+Review of the drawn core, the model and the datasheet
+-----------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 32 30 24
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix or reason for none
+     - Covered by
+   * - R15
+     - major
+     - With 30 fixed-seed samples of the 10 ms ramp to 1.62 V, the release
+       fraction spanned 0.456 to 0.704 at tt and reached 0.475 at ff_hot,
+       against the 0.5 that ramp_slow_release held only at nominal.
+     - The trip compares S, not a saturated stack. The sense chain's
+       VREF_CORE side is four times wider than its S side, so S alone sets
+       the trip. The pull-down is half that chain in the same 4/2 low-Vt
+       units, on a replica that keeps the core's diode-to-native ratio at a
+       fifth of its width, and a 4/4 mirror with five outputs lifts DIS. The
+       trip sits near 0.8 of final S at 27 C. The ramp, brown-out and top
+       benches print DIS and the stack's node K at the end, and a run whose
+       stack is still on gives failing figures.
+     - ramp_slow_release with samples = 30; tests/test_measure.py (stack
+       still on, in the top and ramp benches).
+   * - R16
+     - major
+     - With 30 samples of the 100 us ramp at ss_cold, VREF settled 1.43 to
+       1.985 ms after the ramp started.
+     - The core kick is not the cause: VB's detector has removed it
+       (VBN low) before VREF_CORE rises past its final value. The follower's
+       input pair, whose well is its common node, lifts VREF_CORE when the
+       OTA tails turn on after the core is up, and the core's diodes take
+       the charge back at tens of picoamps. The tighter release and a
+       bias-loop kick of twice the width bring the tails on sooner. The
+       overshoot itself remains (about 100% of VREF_CORE at ss_cold) and is
+       printed by the top and ramp benches.
+     - startup_mismatch (top.settle_ms, 30 samples at ss_cold); the attempts
+       are in "Design failures".
+   * - R17
+     - minor
+     - The model's rejection flattened above its pole, 46.1 dB from about
+       100 kHz to 10 MHz at tt against 69 to 75 dB on the transistors.
+     - A second pole is fitted from a third tone near 1 MHz, and the model
+       bench compares and prints that tone.
+     - model bench figures at each corner; the model's testbench.
+   * - R18
+     - minor
+     - The started guard let VREF differ from VREF_CORE by 5%.
+     - The guard allows 2%, seven times the follower's offset rms in the
+       30 samples at tt and within their 2.46 mV worst.
+     - tests/test_measure.py (a 2.5 mV offset passes, a 5 mV offset is
+       refused).
+   * - R19
+     - minor
+     - ``make crossings`` lacked fs at 0 and 70 C, sf at 70 C and ss at 0 C
+       and 1.98 V.
+     - All four were added.
+     - ``make crossings``, recorded in "Power-up records and crossings".
+   * - R20
+     - major for the layout
+     - An extracted vtoi carries the drawn resistor length, so its output
+       current would lose about 7% at 70 C.
+     - The vtoi takes the card's body factor as its parameter law, which
+       every instance sets from tj, and layout/vtoi_law.py scales each
+       res_xhigh_po of Magic's netlist by the same parameter. The sign-off
+       configurations name that netlist as the vtoi's extraction.
+     - iout_low and iout_high on the extracted vtoi; tests/test_vtoi_law.py,
+       which also checks that every instance passes law.

@@ -192,3 +192,91 @@ run`` read IOUT0 at ss_cold, 0 C, 1.62 V as 37.19 nA instead of 38.11 nA.
 The load device's own drain current was 38.08 nA in both runs, so only the
 current read through the 0 V probe in series with it had moved. That is why
 the setting stays out of the sign-off configuration.
+
+Release threshold spread under mismatch
+---------------------------------------
+
+In 30 fixed-seed samples of the 10 ms ramp to 1.62 V at tt, the release
+fraction spanned 0.450 to 0.721 (sigma 0.070). The replica and the pull-down
+were minimum-size devices, and S at the release varied by 15 mV rms. A first
+resize (sense 8/2 over 8/2, pull-down 2/3.5, replica ten times wider) put the
+trip at 0.94 of final S, and 5 of the 30 samples never released. Cause: with
+equal devices in the sense chain its current saturates as S nears its final
+value, so the trip had little leverage on S and a small change of strength
+moved it by tens of millivolts. Fix: the VREF_CORE side of the sense chain is
+four times wider, so S alone sets the trip, and the pull-down is half that
+chain in the same units, on a replica that keeps the core's ratio. The
+30 samples then read 0.778 to 0.830 at tt and 0.611 to 0.696 at ff_hot
+(``signoff sim signoff/majolica.toml ramp --at vdd=1.62 --at tramp=10m
+--samples 30``, schematic).
+
+Start-up time under mismatch at ss and fs, 0 C
+----------------------------------------------
+
+The overshoot of VREF_CORE at ss_cold comes from the follower's input pair,
+whose well is its common node: when the OTA tails turn on after the core is
+up, the common node rises by about 1 V and lifts VREF_CORE to 0.45 V, and the
+core's diodes take it back at tens of picoamps. At fs, 1.62 V and 0 C
+(``make crossings``) the tails came on about 0.25 ms after the core and the
+buffered VREF took 2.08 ms to settle. Attempts, each in the top bench
+(schematic, 30 samples at ss_cold unless given):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Worst settling
+     - Kept
+   * - none (release as first built)
+     - 1.863 ms
+     - 
+   * - a 1 pF or 3 pF filter added on VREF_CORE
+     - 1.51 / 2.49 ms at nominal
+     - no, the core slows
+   * - follower pair at l = 1.25 um
+     - 1.94 ms
+     - no
+   * - a series PFET on PB in the VB detector's pull-up
+     - 1.305 ms at nominal, no change
+     - no
+   * - release resized for matching (R15)
+     - 1.541 ms
+     - yes
+   * - K emptied by an NFET on DIS at the release
+     - 1.573 ms
+     - no, the lingering kick helps the bias loop
+   * - VB filter 4 um instead of 7 um a side
+     - 1.517 ms
+     - no, too little for a redrawn core
+   * - bias-loop kick 40/0.5 instead of 20/0.5
+     - 1.474 ms, and 1.89 ms at fs, 1.62 V, 0 C nominal
+     - yes
+   * - bias-loop kick 80/0.5
+     - 1.365 ms at nominal, 1.83 ms at fs, 1.62 V, 0 C
+     - no, little more for twice the area
+
+The cause itself stays. A pair well on VDD would couple the rail into
+VREF_CORE through the same capacitance.
+
+The V-to-I's resistor law could not pass LVS
+---------------------------------------------
+
+signoff's LVS evaluates every device size from the schematic's own
+parameters, and the resistor lengths of the vtoi depended on tj and on the
+kit's sheet-resistance switch, which only a simulation defines. Defining them
+in the cell would have overridden the corner's values. Fix: the cell takes
+the body factor as its parameter law (default 1), every instance passes the
+card's polynomial, and layout/vtoi_law.py writes the extracted lengths as
+value times law. The extraction for that script uses its own configuration,
+signoff/law/vtoi.toml, because a configuration that names the law's netlist
+as the extraction cannot extract before that netlist exists.
+
+Drawing the V-to-I
+------------------
+
+Magic's LU.3 rule failed while the pair's well had one n-tap at its left end,
+leaving the middle of the pair more than 15 um from a tap. Fix: a tap at each
+end of the pair row. LVS then counted six load NFETs against five, because a
+dummy is dropped only when its drain, gate and source are one net and the
+load's end strips share its gate. Fix: the two dummies are in the schematic
+(xmldd_0 and xmldd_1).
