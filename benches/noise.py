@@ -173,7 +173,8 @@ def resistor_powers(netlist, devices, block="xdut.xvi"):
     body = heads = 0.0
     for device, power in devices.items():
         name, cell, _, part = netlist.place(device)
-        if cell != RESISTOR or not name.startswith(block + "."):
+        # magic names the kit cell by its width (sky130_fd_pr__res_xhigh_po_0p35)
+        if not cell.startswith(RESISTOR) or not name.startswith(block + "."):
             continue
         if "body" in part:
             body += power

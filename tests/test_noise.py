@@ -194,3 +194,10 @@ def test_a_circuit_that_did_not_start_gives_no_figure(run):
     edit(run / "run.log", "op_iout2 = 4.74204E-08", "op_iout2 = 1.2E-12")
     with pytest.raises(MeasureError, match="not started"):
         noise.analyse(run)
+
+
+def test_an_extracted_resistor_counts_under_its_width_cell(run):
+    edit(run / "cells.spice", "VSS VSS sky130_fd_pr__res_xhigh_po w=0.35", "VSS VSS sky130_fd_pr__res_xhigh_po_0p35")
+    figures, _ = noise.analyse(run)
+    assert figures["vtoi_r_vref_pct"] == pytest.approx(10, abs=1e-3)
+    assert figures["vtoi_r_body_to_heads"] == pytest.approx(24, rel=1e-6)
