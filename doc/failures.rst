@@ -280,3 +280,20 @@ end of the pair row. LVS then counted six load NFETs against five, because a
 dummy is dropped only when its drain, gate and source are one net and the
 load's end strips share its gate. Fix: the two dummies are in the schematic
 (xmldd_0 and xmldd_1).
+
+Drawing the start-up
+--------------------
+
+The first wiring took every shared net of both device rows through one
+channel, and risers from above and below met at the same x (the bias kick's
+S, DIS, ys, K, t2). Fix: the channel has a lower and an upper set of tracks,
+each shared net crosses between them once, and the script stops on any met1
+spacing or via pitch it would break. KLayout then found nsdm.1 (0.36 um
+against 0.38 um) between the detector's and the bias kick's implants, fixed
+by a 1.6 um gap that now holds a substrate tap, and via.2 where a kick gate
+contact landed over a K diode column. Magic found LU.2 along the 30 um
+thick-oxide fingers and the kick, which had only the outer ring as substrate
+tap, fixed with p-tap strips in the gaps, and LU.3 on the 16 um stack PFETs,
+fixed by drawing them as 8 um fingers with a well rail above the row. The
+crossing places first followed a Python set's order, so two builds could
+differ; they now come from a fixed list.
