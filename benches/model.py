@@ -31,6 +31,7 @@ SUPPLY_NOMINAL = 1.8
 REFERENCE_TEMPERATURE = 27.0
 RAMP_S = 100e-6
 TONE_V = 0.01
+HIGH_HZ = 1e6
 MIRROR = 1.0
 
 # res_xhigh_po body, from the kit's resistor card
@@ -182,6 +183,33 @@ def tone_rejection(tones, hz):
     return rejection(tone_gain(list(times), list(drive), list(response), played[0]))
 
 
+def rejection_at(frequencies, pin, out, hz):
+    """Rejection in dB at the sweep's point at hz, within a hundredth of a decade."""
+    points = [(abs(math.log10(f / hz)), f, p, o) for f, p, o in zip(frequencies, pin, out) if f > 0]
+    if not points:
+        raise MeasureError("the rejection sweep is empty")
+    distance, f, p, o = min(points)
+    if distance > 0.01:
+        raise MeasureError(f"the rejection sweep has no point at {hz:g} Hz")
+    if not (math.isfinite(p) and math.isfinite(o) and p > 0 and o > 0):
+        raise MeasureError(f"no finite ripple magnitude at {f:g} Hz")
+    return 20 * math.log10(p / o)
+
+
+def rejection_poles(slope, worst_db, worst_hz, high_db, high_hz):
+    """Zero, slow pole and fast pole in Hz, as the model places them from its two rejection points."""
+    worst = (10 ** (-worst_db / 20) / abs(slope)) ** 2
+    high = (10 ** (-high_db / 20) / abs(slope)) ** 2
+    x = (high_hz / worst_hz) ** 2
+    spread = (high * (1 + x * x) - 1 + x - 2 * worst * x) / ((worst - high) * x) if worst != high else math.nan
+    if not (high_hz > worst_hz and worst > high and spread >= 2):
+        raise MeasureError(f"no zero and two poles meet {worst_db:.2f} dB at {worst_hz:g} Hz "
+                           f"and {high_db:.2f} dB at {high_hz:g} Hz")
+    q = math.sqrt((spread + math.sqrt(spread * spread - 4)) / 2)
+    zero_hz = worst_hz / math.sqrt(worst * (spread + 2) - 1)
+    return zero_hz, worst_hz / q, worst_hz * q
+
+
 def read_probe(path):
     """Ramp, points and tones that the probe wrote; the file must end with its end line."""
     path = Path(path)
@@ -250,6 +278,7 @@ def transistor_runs(folder, corner_supply, corner_temperature, header, netlist):
         raise MeasureError(f"psrr: not started: {reason}")
     frequencies, (pin, out) = measure.read_table(folder / "psrr.dat", 2)
     worst_db, worst_hz, at_100_db = measure.rejection_db(frequencies, pin, out)
+    high_db = rejection_at(frequencies, pin, out, HIGH_HZ)
 
     ramp_deck = compose((ROOT / "benches/ramp.sp").read_text(), header, netlist, overrides={"tramp": "100u"})
     ramp_op = measure.read_op(run_ngspice(folder, "ramp", ramp_deck))
@@ -275,7 +304,7 @@ def transistor_runs(folder, corner_supply, corner_temperature, header, netlist):
         raise MeasureError(f"far: not started: {reason}")
 
     return {
-        "sweeps": runs, "worst_db": worst_db, "worst_hz": worst_hz, "at_100_db": at_100_db,
+        "sweeps": runs, "worst_db": worst_db, "worst_hz": worst_hz, "at_100_db": at_100_db, "high_db": high_db,
         "start_ms": start_ms, "headroom_v": headroom_v, "far": far, "far_op": far_op,
     }
 
@@ -302,21 +331,27 @@ def fit(runs, corner_supply, corner_temperature, sheet):
         "VREF_0": vref_terms[0], "VREF_T1": vref_terms[1], "VREF_T2": vref_terms[2], "VREF_S": vref_terms[3],
         "CORE_0": core_terms[0], "CORE_T1": core_terms[1], "CORE_T2": core_terms[2], "CORE_S": core_terms[3],
         "R_25": resistance, "R_TC1": -1.47e-3 - 5e-7 * sheet, "R_TC2": TC2, "MIRROR": MIRROR,
-        "WORST_DB": runs["worst_db"], "WORST_HZ": runs["worst_hz"],
+        "WORST_DB": runs["worst_db"], "WORST_HZ": runs["worst_hz"], "HIGH_DB": runs["high_db"], "HIGH_HZ": HIGH_HZ,
         "START_S": runs["start_ms"] * 1e-3, "SUPPLY_MIN": SUPPLY_MIN, "SUPPLY_HEADROOM": runs["headroom_v"],
         "TJ": corner_temperature,
     }
     return params, check
 
 
-def run_model(folder, params, points, corner_supply, corner_temperature, worst_hz):
-    step_ns = min(1000.0, 1e9 / (200 * worst_hz))
+def run_model(folder, params, points, corner_supply, corner_temperature):
+    _, slow_hz, _ = rejection_poles(params["VREF_S"], params["WORST_DB"], params["WORST_HZ"],
+                                    params["HIGH_DB"], params["HIGH_HZ"])
+    tones = [100.0]
+    for hz in (params["WORST_HZ"], params["HIGH_HZ"]):
+        if all(abs(hz / played - 1) > 1e-6 for played in tones):
+            tones.append(hz)
+
+    # 64 steps a period of the highest tone, so that the probe's samples fall on steps
+    step_ns = min(1000.0, 1e9 / (64 * max(tones)))
     (folder / "majolica_bias_params.svh").write_text(
         format_params(params) + f"`define MAJOLICA_BIAS_STEP_NS {step_ns:.6g}\n")
     ordered = sorted(set(points), key=lambda point: (point[1], point[0]))
     (folder / "points.txt").write_text("".join(f"{t:g} {v:g}\n" for t, v in ordered))
-    # one tone serves both figures when the worst point is at 100 Hz
-    tones = [100.0] if abs(worst_hz / 100.0 - 1) < 1e-6 else [100.0, worst_hz]
     (folder / "tones.txt").write_text("".join(f"{hz:.9g}\n" for hz in tones))
     build = subprocess.run(
         ["iverilog", "-g2012", "-Wall", "-I", str(folder), "-o", str(folder / "probe.vvp"),
@@ -325,8 +360,8 @@ def run_model(folder, params, points, corner_supply, corner_temperature, worst_h
     (folder / "iverilog.log").write_text(build.stdout + build.stderr)
     if build.returncode != 0:
         raise MeasureError(f"iverilog exited {build.returncode}")
-    # the pole settles within 20 time constants
-    settle_s = max(20 / (2 * math.pi * worst_hz), 20e-6)
+    # the slow pole settles within 20 time constants
+    settle_s = max(20 / (2 * math.pi * slow_hz), 20e-6)
     run = subprocess.run(
         ["vvp", "-n", str(folder / "probe.vvp"), f"+points={folder / 'points.txt'}",
          f"+tones={folder / 'tones.txt'}", f"+out={folder / 'probe.txt'}", f"+supply={corner_supply}",
@@ -357,14 +392,14 @@ def main():
         runs = transistor_runs(folder, corner_supply, corner_temperature, header, netlist)
         params, check = fit(runs, corner_supply, corner_temperature, sheet)
         far = (runs["far"], corner_supply)
-        ramp, points, tones = run_model(folder, params, sorted(check) + [far], corner_supply,
-                                        corner_temperature, runs["worst_hz"])
+        ramp, points, tones = run_model(folder, params, sorted(check) + [far], corner_supply, corner_temperature)
 
         error, where = worst_difference({point: values[0] for point, values in points.items()}, check)
         times, supply, vref = zip(*ramp)
         model_start_ms = start_delay_ms(list(times), list(supply), list(vref))
         at_100 = tone_rejection(tones, 100.0)
         at_worst = tone_rejection(tones, runs["worst_hz"])
+        at_high = tone_rejection(tones, HIGH_HZ)
         transistor_far = sum(abs(runs["far_op"][f"iout{k}"]) for k in range(4)) / 4
         model_far = points[far][1]
         iout_error = abs(model_far / transistor_far - 1) * 100
@@ -382,7 +417,9 @@ def main():
         "psrr_100hz_transistor_db": runs["at_100_db"],
         "psrr_worst_model_db": at_worst,
         "psrr_worst_transistor_db": runs["worst_db"],
-        "psrr_pole_hz": runs["worst_hz"],
+        "psrr_1mhz_model_db": at_high,
+        "psrr_1mhz_transistor_db": runs["high_db"],
+        "psrr_worst_hz": runs["worst_hz"],
         "headroom_v": runs["headroom_v"],
         "iout_far_err_pct": iout_error,
         "iout_far_tj": runs["far"],

@@ -1,32 +1,34 @@
 `timescale 1ns / 1ps
 
-// defaults are the tt fit of `signoff sim signoff/majolica.toml model --corner tt`;
+// defaults are the tt fit of `signoff sim signoff/majolica.toml model --corner tt --schematic`;
 // the model bench writes every corner's fit to majolica_bias_params.svh in its run folder
 module majolica_bias #(
     // vref = VREF_0 + VREF_T1 (tj - 27) + VREF_T2 (tj - 27)^2 + VREF_S (vdd - 1.8)
     parameter real VREF_0 = 0.22397,
-    parameter real VREF_T1 = 9.74e-6,
-    parameter real VREF_T2 = -6.99e-8,
-    parameter real VREF_S = 2.68e-4,
+    parameter real VREF_T1 = 9.59e-6,
+    parameter real VREF_T2 = -7.38e-8,
+    parameter real VREF_S = 2.93e-4,
 
     // the same polynomial for vref_core, which sets the output currents
     parameter real CORE_0 = 0.22378,
-    parameter real CORE_T1 = 1.06e-5,
-    parameter real CORE_T2 = -7.83e-8,
-    parameter real CORE_S = 2.69e-4,
+    parameter real CORE_T1 = 1.05e-5,
+    parameter real CORE_T2 = -7.82e-8,
+    parameter real CORE_S = 2.93e-4,
 
     // iout = MIRROR vref_core / (R_25 (1 + R_TC1 (tj - 25) + R_TC2 (tj - 25)^2)), the card's body factor
-    parameter real R_25 = 4.750e6,
+    parameter real R_25 = 4.744e6,
     parameter real R_TC1 = -2.47e-3,
     parameter real R_TC2 = 2.7e-6,
     parameter real MIRROR = 1.0,
 
-    // supply rejection: its worst point in dB and the frequency of that point
-    parameter real WORST_DB = 49.1,
-    parameter real WORST_HZ = 15.85e3,
+    // supply rejection at its worst point and at a point above it, in dB and Hz
+    parameter real WORST_DB = 42.33,
+    parameter real WORST_HZ = 17.78e3,
+    parameter real HIGH_DB = 67.31,
+    parameter real HIGH_HZ = 1.0e6,
 
     // start-up delay from the supply reaching SUPPLY_MIN to vref within 1%
-    parameter real START_S = 0.431e-3,
+    parameter real START_S = 0.335e-3,
     parameter real SUPPLY_MIN = 1.62,
     parameter real SUPPLY_HEADROOM = 1.40,
 
@@ -48,10 +50,11 @@ module majolica_bias #(
     // junction temperature in C; a testbench may set it at any time
     real tj = TJ;
 
-    real pole_w;
-    real direct;
-    real alpha;
-    real ripple;
+    real lead;
+    real slow_alpha;
+    real fast_alpha;
+    real slow;
+    real fast;
     real crossed_at = -1.0;
     real now;
     real supply;
@@ -70,16 +73,33 @@ module majolica_bias #(
         return R_25 * (1.0 + R_TC1 * (temperature - 25.0) + R_TC2 * (temperature - 25.0) ** 2);
     endfunction
 
-    // rejection: the supply slope through one pole at the worst point's frequency, with the zero
-    // placed so that the gain at that frequency is exactly the worst point's
+    // rejection: the supply slope through a zero and two poles at WORST_HZ / q and WORST_HZ q, so that the
+    // gain peaks at WORST_HZ; q and the zero are solved so that the gain is exact at WORST_HZ and HIGH_HZ
     initial begin
-        real ratio;
+        real worst;
+        real high;
+        real x;
+        real spread;
+        real q;
 
-        pole_w = 2.0 * PI * WORST_HZ;
-        alpha = 1.0 - $exp(-pole_w * STEP_NS * 1.0e-9);
-        ratio = 10.0 ** (-WORST_DB / 20.0) / $abs(VREF_S);
-        direct = (2.0 * ratio * ratio - 1.0 > 1.0) ? $sqrt(2.0 * ratio * ratio - 1.0) : 1.0;
-        ripple = 0.0;
+        // squared gains over the static slope, and the squared frequency ratio
+        worst = (10.0 ** (-WORST_DB / 20.0) / $abs(VREF_S)) ** 2;
+        high = (10.0 ** (-HIGH_DB / 20.0) / $abs(VREF_S)) ** 2;
+        x = (HIGH_HZ / WORST_HZ) ** 2;
+
+        // spread = q^2 + 1/q^2
+        spread = (high * (1.0 + x * x) - 1.0 + x - 2.0 * worst * x) / ((worst - high) * x);
+        if (!(HIGH_HZ > WORST_HZ && worst > high && spread >= 2.0))
+            $fatal(1, "no zero and two poles meet %.2f dB at %g Hz and %.2f dB at %g Hz",
+                   WORST_DB, WORST_HZ, HIGH_DB, HIGH_HZ);
+        q = $sqrt((spread + $sqrt(spread * spread - 4.0)) / 2.0);
+
+        // lead is the slow pole over the zero
+        lead = $sqrt(worst * (spread + 2.0) - 1.0) / q;
+        slow_alpha = 1.0 - $exp(-2.0 * PI * WORST_HZ / q * STEP_NS * 1.0e-9);
+        fast_alpha = 1.0 - $exp(-2.0 * PI * WORST_HZ * q * STEP_NS * 1.0e-9);
+        slow = 0.0;
+        fast = 0.0;
     end
 
     always begin
@@ -92,11 +112,11 @@ module majolica_bias #(
         else if (crossed_at < 0.0 && supply >= SUPPLY_MIN)
             crossed_at = now;
 
-        ripple = ripple + alpha * ((supply - SUPPLY_NOMINAL) - ripple);
+        slow = slow + slow_alpha * ((supply - SUPPLY_NOMINAL) - slow);
+        fast = fast + fast_alpha * (lead * (supply - SUPPLY_NOMINAL) + (1.0 - lead) * slow - fast);
 
         if (crossed_at >= 0.0 && now - crossed_at >= START_S) begin
-            VREF = VSS + polynomial(VREF_0, VREF_T1, VREF_T2, tj)
-                 + VREF_S * (direct * (supply - SUPPLY_NOMINAL) + (1.0 - direct) * ripple);
+            VREF = VSS + polynomial(VREF_0, VREF_T1, VREF_T2, tj) + VREF_S * fast;
             core = polynomial(CORE_0, CORE_T1, CORE_T2, tj) + CORE_S * (supply - SUPPLY_NOMINAL);
             current = MIRROR * core / resistor(tj);
             IOUT0 = current;

@@ -2,7 +2,8 @@
 
 module majolica_bias_tb;
 
-    localparam real STEP_NS = 100.0;
+    // 64 steps a period of the 1 MHz tone
+    localparam real STEP_NS = 15.625;
     localparam real PI = 3.141592653589793;
 
     // test values, of the size the model bench fits
@@ -20,6 +21,8 @@ module majolica_bias_tb;
     localparam real MIRROR = 1.0;
     localparam real WORST_DB = 49.0;
     localparam real WORST_HZ = 16.0e3;
+    localparam real HIGH_DB = 74.0;
+    localparam real HIGH_HZ = 1.0e6;
     localparam real START_S = 0.45e-3;
     localparam real SUPPLY_MIN = 1.62;
     localparam real SUPPLY_HEADROOM = 1.40;
@@ -33,7 +36,7 @@ module majolica_bias_tb;
         .VREF_0(VREF_0), .VREF_T1(VREF_T1), .VREF_T2(VREF_T2), .VREF_S(VREF_S),
         .CORE_0(CORE_0), .CORE_T1(CORE_T1), .CORE_T2(CORE_T2), .CORE_S(CORE_S),
         .R_25(R_25), .R_TC1(R_TC1), .R_TC2(R_TC2), .MIRROR(MIRROR),
-        .WORST_DB(WORST_DB), .WORST_HZ(WORST_HZ),
+        .WORST_DB(WORST_DB), .WORST_HZ(WORST_HZ), .HIGH_DB(HIGH_DB), .HIGH_HZ(HIGH_HZ),
         .START_S(START_S), .SUPPLY_MIN(SUPPLY_MIN), .SUPPLY_HEADROOM(SUPPLY_HEADROOM),
         .TJ(27.0), .STEP_NS(STEP_NS)
     ) dut (
@@ -67,17 +70,6 @@ module majolica_bias_tb;
              + CORE_S * (supply - 1.8);
         resistance = R_25 * (1.0 + R_TC1 * (temperature - 25.0) + R_TC2 * (temperature - 25.0) ** 2);
         return MIRROR * core / resistance;
-    endfunction
-
-    // single pole at the worst point, zero placed so the gain there is the worst figure
-    function automatic real ripple_gain_expected(input real hz);
-        real ratio;
-        real direct;
-        real x;
-        ratio = 10.0 ** (-WORST_DB / 20.0) / VREF_S;
-        direct = $sqrt(2.0 * ratio * ratio - 1.0);
-        x = hz / WORST_HZ;
-        return VREF_S * $sqrt((1.0 + direct * direct * x * x) / (1.0 + x * x));
     endfunction
 
     task automatic check(input bit good, input string what);
@@ -138,7 +130,9 @@ module majolica_bias_tb;
         integer k;
         dut.tj = temperature;
         ramp_to(supply, 10.0e-6);
-        #(200.0e3);
+
+        // 500 us is 15 time constants of the slow pole, which a supply step reaches through the zero
+        #(500.0e3);
         check($abs(vref - vref_expected(temperature, supply)) <= 1.0e-7,
               $sformatf("vref %.7f V at %.0f C, %.2f V, expected %.7f V", vref, temperature, supply,
                         vref_expected(temperature, supply)));
@@ -148,27 +142,27 @@ module majolica_bias_tb;
                             temperature, supply, iout_expected(temperature, supply) * 1.0e9));
     endtask
 
-    // gain of a 10 mV tone from vdd to vref, over four whole periods after one
-    task automatic tone(input real hz);
+    // gain of a 10 mV tone from vdd to vref over four whole periods, after 1 ms and one period; the 1 ms is
+    // about 30 time constants of the slow pole, since a tone that starts at once upsets both poles
+    task automatic tone(input real hz, input real expected_db);
         real start;
         real t;
         real phase;
         real real_part;
         real imaginary_part;
         real gain;
-        real expected;
         real ripple;
         integer samples;
         start = now_s();
         real_part = 0.0;
         imaginary_part = 0.0;
         samples = 0;
-        while (now_s() - start < 5.0 / hz) begin
+        while (now_s() - start < 1.0e-3 + 5.0 / hz) begin
             #(STEP_NS);
             t = now_s() - start;
             phase = 2.0 * PI * hz * t;
             vdd = 1.8 + 0.01 * $sin(phase);
-            if (t >= 1.0 / hz) begin
+            if (t >= 1.0e-3 + 1.0 / hz) begin
                 ripple = vref - vref_expected(27.0, 1.8);
                 real_part = real_part + ripple * $cos(phase);
                 imaginary_part = imaginary_part + ripple * $sin(phase);
@@ -177,10 +171,8 @@ module majolica_bias_tb;
         end
         vdd = 1.8;
         gain = 2.0 * $sqrt(real_part ** 2 + imaginary_part ** 2) / samples / 0.01;
-        expected = ripple_gain_expected(hz);
-        check($abs(20.0 * $log10(gain / expected)) <= 0.1,
-              $sformatf("rejection %.2f dB at %.0f Hz, expected %.2f dB", -20.0 * $log10(gain), hz,
-                        -20.0 * $log10(expected)));
+        check($abs(-20.0 * $log10(gain) - expected_db) <= 0.1,
+              $sformatf("rejection %.2f dB at %.0f Hz, expected %.2f dB", -20.0 * $log10(gain), hz, expected_db));
     endtask
 
     task automatic brown_out();
@@ -219,8 +211,11 @@ module majolica_bias_tb;
         ramp_to(1.8, 10.0e-6);
         #(200.0e3);
 
-        tone(1.0e3);
-        tone(WORST_HZ);
+        // exact at both fitted points; 1 and 100 kHz from the zero at 333.1 Hz and the poles at 4987 and 51334 Hz
+        tone(1.0e3, 61.87);
+        tone(WORST_HZ, WORST_DB);
+        tone(100.0e3, 55.02);
+        tone(HIGH_HZ, HIGH_DB);
 
         brown_out();
         #(100.0e3);

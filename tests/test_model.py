@@ -168,10 +168,11 @@ def played(*pairs):
 
 @pytest.mark.parametrize("worst_hz", [10.0, 15848.9])
 def test_each_tone_is_read_at_its_own_frequency(worst_hz):
-    # the worst point below 100 Hz and above it, so neither order of the two tones can swap them
-    tones = played((100.0, 1e-3), (worst_hz, 1e-2))
+    # the worst point below 100 Hz and above it, so neither order of the tones can swap them
+    tones = played((100.0, 1e-3), (worst_hz, 1e-2), (1e6, 1e-4))
     assert model.tone_rejection(tones, 100.0) == pytest.approx(60.0, abs=1e-4)
     assert model.tone_rejection(tones, worst_hz) == pytest.approx(40.0, abs=1e-4)
+    assert model.tone_rejection(tones, 1e6) == pytest.approx(80.0, abs=1e-4)
 
 
 def test_a_tone_that_was_not_played_fails():
@@ -182,6 +183,73 @@ def test_a_tone_that_was_not_played_fails():
 def test_rejection_fails_without_ripple():
     with pytest.raises(MeasureError):
         model.rejection(0.0)
+
+
+# rejection sweep
+
+def sweep_table(points_per_decade=20):
+    frequencies = [10 * 10 ** (k / points_per_decade) for k in range(6 * points_per_decade + 1)]
+    out = [1e-3 if abs(math.log10(f / 1e6)) < 1e-9 else 1e-2 for f in frequencies]
+    return frequencies, [1.0] * len(frequencies), out
+
+
+def test_rejection_at_known_answer():
+    frequencies, pin, out = sweep_table()
+    assert model.rejection_at(frequencies, pin, out, 1e6) == pytest.approx(60.0, abs=1e-9)
+    assert model.rejection_at(frequencies, pin, out, 100.0) == pytest.approx(40.0, abs=1e-9)
+
+
+def test_rejection_at_fails_without_a_point_near_the_tone():
+    frequencies, pin, out = sweep_table(points_per_decade=2)
+    with pytest.raises(MeasureError):
+        model.rejection_at(frequencies[:9], pin[:9], out[:9], 1e6)
+
+
+@pytest.mark.parametrize("bad", [0.0, -1e-3, math.nan])
+def test_rejection_at_fails_on_a_garbled_magnitude(bad):
+    frequencies, pin, out = sweep_table()
+    out[frequencies.index(min(frequencies, key=lambda f: abs(f - 1e6)))] = bad
+    with pytest.raises(MeasureError):
+        model.rejection_at(frequencies, pin, out, 1e6)
+
+
+def test_rejection_at_fails_on_an_empty_sweep():
+    with pytest.raises(MeasureError):
+        model.rejection_at([], [], [], 1e6)
+
+
+def gain_db(slope, zero_hz, slow_hz, fast_hz, hz):
+    gain = abs(slope * (1 + 1j * hz / zero_hz) / ((1 + 1j * hz / slow_hz) * (1 + 1j * hz / fast_hz)))
+    return -20 * math.log10(gain)
+
+
+def test_rejection_poles_known_answer():
+    # the model testbench's parameters
+    zero_hz, slow_hz, fast_hz = model.rejection_poles(2.6e-4, 49.0, 16e3, 74.0, 1e6)
+    assert zero_hz == pytest.approx(333.15, abs=0.01)
+    assert slow_hz == pytest.approx(4986.9, abs=0.1)
+    assert fast_hz == pytest.approx(51334.1, abs=0.1)
+    assert slow_hz * fast_hz == pytest.approx(16e3 ** 2, rel=1e-9)
+
+
+@pytest.mark.parametrize("slope", [2.6e-4, -2.6e-4])
+def test_rejection_poles_meet_both_points(slope):
+    shape = model.rejection_poles(slope, 48.5, 17782.8, 74.4, 1e6)
+    assert gain_db(slope, *shape, 17782.8) == pytest.approx(48.5, abs=1e-9)
+    assert gain_db(slope, *shape, 1e6) == pytest.approx(74.4, abs=1e-9)
+    assert gain_db(slope, *shape, 10e3) > 48.5 and gain_db(slope, *shape, 30e3) > 48.5
+
+
+@pytest.mark.parametrize("high_db", [48.0, 120.0])
+def test_rejection_poles_fail_on_a_point_out_of_reach(high_db):
+    # a high tone worse than the worst point, or one that falls faster than a zero and two poles can
+    with pytest.raises(MeasureError):
+        model.rejection_poles(2.6e-4, 49.0, 16e3, high_db, 1e6)
+
+
+def test_rejection_poles_fail_on_a_high_tone_below_the_worst_point():
+    with pytest.raises(MeasureError):
+        model.rejection_poles(2.6e-4, 49.0, 16e3, 74.0, 1e3)
 
 
 # probe output
