@@ -250,13 +250,25 @@ buffered VREF took 2.08 ms to settle. Attempts, each in the top bench
      - no, too little for a redrawn core
    * - bias-loop kick 40/0.5 instead of 20/0.5
      - 1.474 ms, and 1.89 ms at fs, 1.62 V, 0 C nominal
-     - yes
+     - yes, at a cost of 4.8 dB at the rejection's worst point (47.1 to
+       42.3 dB at tt, schematic), which a larger PB bypass (0.8 pF) or an
+       NFET holding K at VSS after the release did not recover
    * - bias-loop kick 80/0.5
      - 1.365 ms at nominal, 1.83 ms at fs, 1.62 V, 0 C
      - no, little more for twice the area
 
+   * - follower pair at half its area (w = 10 um units)
+     - 1.43 ms at nominal, 2.03 ms at fs, 1.62 V, 0 C nominal, although the
+       overshoot fell from 107% to 66% at ss_cold
+     - no
+
 The cause itself stays. A pair well on VDD would couple the rail into
-VREF_CORE through the same capacitance.
+VREF_CORE through the same capacitance. Once pushed, VREF_CORE returns with
+the core's slowest time constant, about 1 ms at 0 C (M1's transconductance
+at tens of picoamps against about 1 pF), so a smaller overshoot buys little.
+At fs, 1.62 V and 0 C the start-up takes 2.11 ms on the five extracted blocks
+(``make crossings``), 0.11 ms over the startup row's limit. That crossing is
+listed in signoff/pending.
 
 The V-to-I's resistor law could not pass LVS
 ---------------------------------------------
