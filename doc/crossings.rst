@@ -2,8 +2,8 @@ Power-up records and crossings
 ==============================
 
 These runs lie outside CI. Each table gives the command that made it. In
-every run here ref_core and follower are their extracted layouts, and
-startup, vtoi and dist_mirror are schematics. A power-up is judged from the
+every run here the five blocks are their extracted layouts, the V-to-I's with
+its resistor law. A power-up is judged from the
 moment the supply last reaches its final value (the ramp's end). Settling is
 the time after that moment until VREF stays within 1% of its final value.
 The release is the last time DIS rises through half the supply, and its
@@ -15,7 +15,8 @@ Ramp rates
 
 ``make ramps`` runs ``signoff sim -j 4 signoff/majolica.toml ramp_record``
 at the four locked corners, each ramp taking the given time from 0 V to the
-corner's supply.
+corner's supply. The overshoot is the highest point of VREF_CORE over its
+final value, anywhere in the run.
 
 .. list-table::
    :header-rows: 1
@@ -25,32 +26,38 @@ corner's supply.
      - Release (ms)
      - Release fraction
      - Settling after the ramp (ms)
+     - VREF_CORE overshoot (%)
    * - tt
      - 10 us / 100 us / 1 ms / 10 ms
-     - 0.167 / 0.222 / 0.744 / 5.80
-     - 0.94 / 0.94 / 0.89 / 0.60
-     - 0.455 / 0.420 / 0.042 / 0
+     - 0.159 / 0.205 / 0.727 / 6.25
+     - 1.41 / 1.41 / 1.40 / 0.83
+     - 0.391 / 0.348 / 0 / 0
+     - 50 / 50 / 49 / 11
    * - ss_cold
      - 10 us / 100 us / 1 ms / 10 ms
-     - 0.626 / 0.655 / 1.21 / 7.27
-     - 1.27 / 1.27 / 1.25 / 0.88
-     - 1.48 / 1.42 / 1.09 / 0
+     - 0.544 / 0.577 / 1.11 / 7.79
+     - 1.82 / 1.82 / 1.81 / 1.03
+     - 1.53 / 1.47 / 1.15 / 0
+     - 106 / 106 / 106 / 81
    * - sf_cold
      - 10 us / 100 us / 1 ms / 10 ms
-     - 0.257 / 0.333 / 1.10 / 8.21
-     - 0.94 / 0.94 / 0.94 / 0.93
-     - 0.643 / 0.628 / 0.494 / 0
+     - 0.258 / 0.317 / 1.07 / 7.96
+     - 1.27 / 1.27 / 1.27 / 1.12
+     - 0.567 / 0.536 / 0.395 / 0
+     - 29 / 29 / 29 / 26
    * - ff_hot
      - 10 us / 100 us / 1 ms / 10 ms
-     - 0.071 / 0.113 / 0.515 / 4.93
-     - 0.64 / 0.65 / 0.68 / 0.63
-     - 0.288 / 0.241 / 0 / 0
+     - 0.069 / 0.112 / 0.535 / 5.04
+     - 0.80 / 0.88 / 0.85 / 0.67
+     - 0.245 / 0.196 / 0 / 0
+     - 15 / 16 / 0 / 0
 
-A release fraction above one means that VREF_CORE overshoots while the core
-kick runs, which it does at ss_cold. The circuit starts at every rate and
-corner. After a fast ramp the settling is bounded by the startup row (2 ms
-from the start of a 100 us ramp), and at ss_cold it takes up to 1.48 ms
-after a 10 us ramp.
+A release fraction above one means that VREF_CORE and S are both above
+their final values at the release. The overshoot and its cause at ss_cold are
+described in "Design failures". The circuit starts at
+every rate and corner, and DIS ends high in every run. After a fast ramp the
+settling is bounded by the startup row (2 ms from the start of a 100 us
+ramp), and at ss_cold it takes up to 1.53 ms after a 10 us ramp.
 
 Paused ramps
 ------------
@@ -66,21 +73,21 @@ ramp_pause_release judge the same pause on the 10 ms ramp in CI.
      - Pause at 0.6 / 0.9 / 1.2 / 1.5 V: release fraction
      - Settling after the ramp (ms)
    * - tt
-     - 0.91 / 0.71 / 0.90 / 0.90
-     - 0.019 / 0 / 0 / 0
+     - 1.36 / 1.01 / 1.10 / 1.40
+     - 0 / 0 / 0 / 0
    * - ss_cold
-     - 1.24 / 1.25 / 0.95 / 1.25
-     - 1.08 / 0.92 / 0 / 0
+     - 1.80 / 1.76 / 0.92 / 1.81
+     - 1.15 / 0.844 / 0 / 0
    * - sf_cold
-     - 0.94 / 0.94 / 0.82 / 0.93
-     - 0.488 / 0.486 / 0 / 0
+     - 1.27 / 1.27 / 0.81 / 1.27
+     - 0.386 / 0.380 / 0 / 0
    * - ff_hot
-     - 0.65 / 0.66 / 0.68 / 0.68
+     - 0.75 / 0.75 / 0.85 / 0.85
      - 0 / 0 / 0 / 0
 
-At ss_cold with the pause at 0.6 or 0.9 V, the start-up releases at 4.19 and
-4.07 ms, after the ramp has ended at 4.0 ms, and VREF settles 1.08 and
-0.92 ms after that end. That is longer than the 0.5 ms that the paused-ramp row asks on the
+At ss_cold with the pause at 0.6 or 0.9 V, the start-up releases at 4.09 and
+4.00 ms, at the ramp's end (4.0 ms), and VREF settles 1.15 and 0.84 ms after
+that end. That is longer than the 0.5 ms that the paused-ramp row asks on the
 10 ms ramp, and within the 2 ms of the startup row. No pause leaves the
 circuit stuck.
 
@@ -101,76 +108,108 @@ ramp_record`` and ``brownout``).
      - Brown-out: release fraction
      - Brown-out: settling (ms)
    * - tt
+     - 1.10
+     - 0
      - 0.92
-     - 0
-     - 0.89
-     - 0.152
+     - 0.143
    * - ss_cold
-     - 0.95
-     - 0.734
-     - 1.24
-     - 0.771
+     - 1.55
+     - 0.719
+     - 1.81
+     - 0.892
    * - sf_cold
-     - 0.94
-     - 0.535
-     - 0.97
-     - 0.145
+     - 1.27
+     - 0.413
+     - 1.16
+     - 0.151
    * - ff_hot
-     - 0.70
+     - 0.94
      - 0
-     - 0.83
-     - 0.100
+     - 0.90
+     - 0.093
 
 At ss_cold the circuit rides through the brown-out without a new release
-(its last release is the one at power-up, 0.65 ms), and VREF is back within
-1% 0.77 ms after the supply returns. Every case recovers.
+(its last release is the one at power-up, 0.58 ms), and VREF is back within
+1% 0.89 ms after the supply returns. Every case recovers.
 
 Crossings
 ---------
 
 ``make crossings`` runs ``signoff run -j 4 signoff/crossings/crossings.toml``,
-each block's shortest bench at four crossings that the specification's
-ranges allow. Both low-supply crossings and the ss crossing with low
-passives use 1.62 V, and the ff crossing with high passives uses 1.98 V.
-The run ended in SIGNOFF PASS.
+each block's shortest bench at eight crossings that the specification's
+ranges allow, with the five blocks extracted. The passives are typical except
+where the crossing names them. The run ended in SIGNOFF FAIL on one item,
+which signoff/pending lists, so the configuration now ends in SIGNOFF OPEN.
 
 .. list-table::
    :header-rows: 1
 
-   * - Row
-     - ss, 1.62 V, 0 C
-     - ff, 1.62 V, 70 C
-     - ss, res and cap low, 70 C
-     - ff, res and cap high, 0 C
-   * - function (at most 40 %)
+   * - Crossing
+     - function (at most 40 %)
+     - startup (at most 2 ms)
+     - tc (at most 200 ppm/C)
+     - pm_follower (at least 50 deg)
+     - pm_vtoi (at least 50 deg)
+     - compliance (stretch, at most 2 %)
+   * - ss, 1.62 V, 0 C
      - 12.1
-     - 6.35
-     - 22.6
-     - 22.7
-   * - startup (at most 2 ms)
-     - 1.32
-     - 0.419
-     - 0.398
-     - 0.666
-   * - tc (at most 200 ppm/C)
-     - 48.8
+     - 1.40
+     - 48.7
+     - 73.2
+     - 79.3
+     - 0.054
+   * - ff, 1.62 V, 70 C
+     - 6.42
+     - 0.366
      - 21.8
-     - 48.5
-     - 22.6
-   * - pm_follower (at least 50 deg)
-     - 64.6
-     - 85.3
-     - 82.9
-     - 79.0
-   * - pm_vtoi (at least 50 deg)
-     - 81.5
-     - 87.5
+     - 85.2
+     - 84.6
+     - 0.526
+   * - ss, res and cap low, 1.62 V, 70 C
+     - 22.7
+     - 0.335
+     - 48.4
      - 82.5
-     - 80.5
-   * - compliance (stretch, at most 2 %)
-     - 0.053
-     - 0.457
-     - 0.190
-     - 0.008
+     - 78.4
+     - 0.327
+   * - ff, res and cap high, 1.98 V, 0 C
+     - 22.7
+     - 0.568
+     - 22.6
+     - 78.3
+     - 78.9
+     - 0.009
+   * - fs, 1.62 V, 0 C
+     - 12.2
+     - 2.11 (missed)
+     - 69.5
+     - 81.6
+     - 79.5
+     - 0.055
+   * - fs, 1.62 V, 70 C
+     - 5.13
+     - 0.370
+     - 69.4
+     - 80.3
+     - 77.1
+     - 0.525
+   * - sf, 1.62 V, 70 C
+     - 6.05
+     - 0.391
+     - 32.9
+     - 85.4
+     - 85.1
+     - 0.356
+   * - ss, 1.98 V, 0 C
+     - 12.1
+     - 1.30
+     - 49.2
+     - 73.2
+     - 79.2
+     - 0.009
 
-Nothing stopped working at the crossings, so no row was added for them.
+At fs, 1.62 V and 0 C the buffered VREF settles 2.11 ms after the 100 us ramp
+starts, 0.11 ms over the startup row's limit (1.89 ms on the schematic). The
+NMOS core comes up quickly there while the slow PMOS tails of the bias loop
+follow later, and the follower's input pair lifts VREF_CORE as they turn on.
+The attempts are in "Design failures". Every other crossing meets every row.

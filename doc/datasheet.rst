@@ -3,9 +3,9 @@ majolica-bias datasheet
 
 majolica-bias is a nanowatt voltage and current reference with bias
 distribution for the always-on domain of an edge-AI accelerator on SKY130. It
-takes the 1.8 V logic rail, draws about 300 nA, and delivers a buffered
+takes the 1.8 V logic rail, draws about 310 nA, and delivers a buffered
 reference VREF of 0.224 V and four 50 nA bias currents. Ripple on the rail
-reaches VREF attenuated by at least 49 dB at every point from 10 Hz to 10 MHz
+reaches VREF attenuated by at least 42 dB at every point from 10 Hz to 10 MHz
 at every characterised corner. These figures are the extracted ones of the
 table under Electrical characteristics. There is no trim, and every figure
 below is untrimmed.
@@ -99,12 +99,12 @@ Electrical characteristics
 --------------------------
 
 The limits are the specification's. A figure's source is the extraction when
-ref_core and follower are their extracted layouts with the start-up, the V-to-I
-and the mirror as schematics (every row of ``signoff run
-signoff/majolica.toml``, which CI runs on every landing), the schematic when
-every block is its schematic (``signoff sim ... --schematic``), and the model
-when it comes from the real-number model. The typical figure is at tt and the
-worst is the worst of the four corners, with its corner.
+all five blocks are their extracted layouts, the V-to-I's with its resistor
+law, and the top carries its estimated wire loads (every row of ``signoff run
+-j 4 signoff/majolica.toml``, which CI runs on every landing), the schematic
+when every block is its schematic (``signoff sim ... --schematic``), and the
+model when it comes from the real-number model. The typical figure is at tt
+and the worst is the worst of the four corners, with its corner.
 
 .. list-table::
    :header-rows: 1
@@ -116,28 +116,33 @@ worst is the worst of the four corners, with its corner.
      - Source
    * - VREF
      -
-     - 223.96 mV
+     - 223.97 mV
      - see the curves
      - extraction
    * - Output error, worst of VREF against VREF_CORE and each IOUT against 50 nA
      - at most 10 % at tt, 40 % at every corner
-     - 5.16 %
-     - 24.2 % (ff_hot)
+     - 5.15 %
+     - 24.3 % (ff_hot)
      - extraction
    * - VREF within 1 % of final after a 100 us supply ramp
      - at most 2 ms
-     - 0.52 ms
-     - 1.52 ms (ss_cold)
+     - 0.45 ms
+     - 1.57 ms (ss_cold)
+     - extraction
+   * - The same, 30 fixed-seed mismatch samples at ss_cold
+     - at most 2 ms
+     - ss_cold only
+     - 1.69 ms
      - extraction
    * - Supply current, outputs loaded
      - at most 600 nA at tt
-     - 298 nA
+     - 311 nA
      - tt only
      - extraction
    * - VREF temperature coefficient, box method, 0 to 70 C
      - at most 200 ppm/C
-     - 38.6 ppm/C
-     - 48.9 ppm/C (ss_cold)
+     - 38.5 ppm/C
+     - 48.8 ppm/C (ss_cold)
      - extraction
    * - VREF_CORE temperature coefficient, box method, 0 to 70 C
      - at most 200 ppm/C
@@ -151,19 +156,19 @@ worst is the worst of the four corners, with its corner.
      - extraction
    * - Supply rejection to VREF, worst point from 10 Hz to 10 MHz
      - at least 34 dB
-     - 49.1 dB
-     - 49.1 dB (tt)
+     - 42.2 dB
+     - 42.2 dB (tt)
      - extraction
    * - Supply rejection to VREF at 100 Hz (stretch)
      - at least 65 dB
      - 71.7 dB
-     - 68.3 dB (ss_cold)
+     - 65.5 dB (ss_cold)
      - extraction
    * - VREF sigma over mean, 30 fixed-seed mismatch samples
      - at most 3 %
-     - 0.74 %
+     - 0.57 %
      - tt only
-     - extraction (0.72 % on the schematic)
+     - extraction (0.78 % on the schematic)
    * - Lowest output current, 1.62 and 1.98 V, 0 and 70 C
      - at least 30 nA
      - 44.3 nA
@@ -171,28 +176,33 @@ worst is the worst of the four corners, with its corner.
      - extraction
    * - Highest output current, 1.62 and 1.98 V, 0 and 70 C
      - at most 70 nA
-     - 53.5 nA
-     - 62.1 nA (ff_hot, 70 C, 1.98 V)
+     - 53.1 nA
+     - 62.2 nA (ff_hot, 70 C, 1.98 V)
      - extraction
    * - Output current change, node from 0.2 to 1.4 V at 1.62 V (stretch)
      - at most 2 %
-     - 0.03 %
-     - 0.15 % (ff_hot)
+     - 0.15 %
+     - 0.24 % (ff_hot)
      - extraction
    * - Follower phase margin
      - at least 50 deg
-     - 80.3 deg
-     - 65.8 deg (ss_cold)
+     - 79.6 deg
+     - 73.1 deg (ss_cold)
      - extraction
    * - V-to-I phase margin
      - at least 50 deg
-     - 79.9 deg
-     - 79.9 deg (tt)
+     - 77.8 deg
+     - 77.8 deg (tt)
      - extraction
    * - VREF within 1 % after a 10 ms ramp to 1.62 V ends
      - at most 0.5 ms
      - 0 ms
      - 0 ms
+     - extraction
+   * - Lower of VREF_CORE and S at the release over their final values, 10 ms ramp to 1.62 V, 30 samples
+     - at least 0.5
+     - 0.803 (lowest sample)
+     - tt only
      - extraction
    * - VREF within 1 % after a 10 ms ramp paused 3 ms at 0.6, 0.9, 1.2 or 1.5 V
      - at most 0.5 ms
@@ -202,7 +212,7 @@ worst is the worst of the four corners, with its corner.
    * - Model VREF against the transistors, 0 to 70 C, 1.62 to 1.98 V
      - at most 2 mV
      - 0.015 mV
-     - 0.015 mV (sf_cold)
+     - 0.015 mV (ff_hot)
      - model against extraction
    * - Failures in the model's own testbench
      - none
@@ -211,29 +221,29 @@ worst is the worst of the four corners, with its corner.
      - model
    * - Output noise at VREF, 1 Hz to 10 MHz (estimate)
      -
-     - 51.3 uV rms
+     - 52.3 uV rms
      - tt only
      - extraction, ``make noise``
    * - Lowest supply that keeps VREF and every IOUT within 1 % of their 1.8 V values
      -
      - 1.40 V or lower
-     - 1.40 V or lower (ss_cold, sf_cold)
-     - extraction, ``make headroom``
+     - 1.40 V or lower (every corner)
+     - extraction, the model bench's headroom sweep
 
 The typical VREF is the operating point of the supply-rejection bench at tt.
-The release fraction rows of the start-up (the lower of VREF_CORE and the
-V-to-I's source node at release, over their final values) are at least 0.594
-on the slow ramp and 0.597 on the paused ramps, against a limit of 0.5. The
-1.40 V headroom figure is the floor of its sweep, so the circuit may hold to a
-lower supply. Power-up at other ramp rates, brown-out and the crossings of the
-ranges are recorded in the power-up records with their commands.
+The release fraction on the paused ramps is at least 0.668 (ff_hot) against
+a limit of 0.5. The 1.40 V headroom figure is the floor of its sweep, so the
+circuit may hold to a lower supply. Power-up at other ramp rates, brown-out
+and the crossings of the ranges are recorded in the power-up records with
+their commands, and one crossing (fs, 1.62 V, 0 C, 2.11 ms) misses the
+start-up limit.
 
 Curves
 ------
 
 The curves are drawn by doc/curves.py from the runs that ``make curves`` makes
 (``signoff sim -j 2 signoff/majolica.toml BENCH --out build/curves/BENCH`` at the
-four corners), with ref_core and follower extracted. The first point of each
+four corners), with the five blocks extracted. The first point of each
 sweep lies outside the plotted range, because it is solved afresh and can sit
 off the settled state.
 
@@ -253,9 +263,9 @@ off the settled state.
 .. figure:: power_up.png
 
    Power-up after a 100 us ramp (bench ramp_record at tramp = 100 us). VREF
-   overshoots before it settles, by 60 % at ss_cold and by 10 to 14 % at the
-   other corners. At ss_cold VREF_CORE already stands at 0.42 V when the
-   start-up releases, 0.65 ms after the ramp starts.
+   overshoots before it settles, by 65 % at ss_cold and by 10 to 15 % at the
+   other corners. At ss_cold VREF_CORE already stands at 0.45 V when the
+   start-up releases, 0.58 ms after the ramp starts.
 
 .. figure:: iout_compliance.png
 
@@ -265,9 +275,9 @@ off the settled state.
 .. figure:: vref_mismatch.png
 
    VREF over 30 fixed-seed mismatch samples at tt (bench mismatch). The mean
-   is 223.40 mV and the sigma 1.66 mV. The output currents over the same
-   samples are 47.16, 47.22, 47.15 and 47.49 nA on average, with sigmas of
-   1.05, 1.10, 1.23 and 1.01 nA for IOUT0 to IOUT3.
+   is 223.33 mV and the sigma 1.28 mV. The output currents over the same
+   samples are 47.11, 47.32, 47.17 and 47.22 nA on average, with sigmas of
+   1.29, 1.26, 1.45 and 1.13 nA for IOUT0 to IOUT3.
 
 Real-number model
 -----------------
@@ -275,9 +285,9 @@ Real-number model
 model/majolica_bias.sv is a real-number SystemVerilog model of the top cell
 for Icarus Verilog (``iverilog -g2012``), with the same ports as reals. VREF is
 a quadratic in the junction temperature ``tj`` about 27 C with a supply slope
-about 1.8 V. The supply's deviation passes through one pole at the frequency
-of the rejection's worst point, with a zero placed so that the gain at that
-frequency is exactly the worst point's. Each output current is VREF_CORE, a
+about 1.8 V. The supply's deviation passes through a zero and two poles,
+placed symmetrically about the rejection's worst point so that the gain peaks
+there, and solved so that the gain is exact at the worst point and at 1 MHz. Each output current is VREF_CORE, a
 second fitted polynomial, over the resistor with the card's body factor
 (tc1 = -1.47e-3 - 5e-7 rs, tc2 = 2.7e-6 about 25 C), times the mirror ratio of
 one. The outputs become valid once the supply has stayed above 1.62 V for the
@@ -289,7 +299,8 @@ The model bench (``signoff sim signoff/majolica.toml model --corner ...``, and
 in CI within ``signoff run``) fits the parameters at each corner from transistor
 runs of the project's own benches on the extracted netlist: the temperature
 sweep at 0, 35 and 70 C at 1.62 and 1.98 V for the polynomials, the operating
-point at the corner for the resistor, the rejection sweep for its worst point,
+point at the corner for the resistor, the rejection sweep for its worst point
+and its value at 1 MHz,
 a 100 us power-up for the start-up delay and the headroom sweep. It writes
 them to majolica_bias_params.svh in its run folder as the macro
 ``MAJOLICA_BIAS_PARAMS``, so that a chip's simulation can instantiate
@@ -298,7 +309,7 @@ Icarus and compares VREF at the 39 other points of the 0 to 70 C sweeps at
 1.62, 1.8 and 1.98 V, and the output current at the far end of the
 temperature range.
 
-.. list-table:: Model against transistors (``signoff sim -j 2 signoff/majolica.toml model --corner tt,ss_cold,sf_cold,ff_hot``)
+.. list-table:: Model against transistors (``signoff run -j 4 signoff/majolica.toml``, five blocks extracted)
    :header-rows: 1
 
    * - Figure
@@ -312,51 +323,61 @@ temperature range.
      - 0.015
      - 0.015
    * - Start-up delay, model and transistors (ms)
-     - 0.432, 0.431
-     - 1.423, 1.421
-     - 0.629, 0.629
-     - 0.260, 0.259
+     - 0.358, 0.358
+     - 1.473, 1.473
+     - 0.537, 0.536
+     - 0.215, 0.214
    * - Rejection at 100 Hz, model and transistors (dB)
-     - 71.4, 71.7
-     - 71.7, 68.3
-     - 70.3, 70.3
-     - 70.9, 71.3
+     - 70.4, 71.7
+     - 71.2, 65.5
+     - 70.1, 70.4
+     - 70.8, 71.3
    * - Rejection at the worst point, model and transistors (dB)
-     - 49.2, 49.1
-     - 50.0, 49.9
-     - 51.7, 51.6
-     - 51.7, 51.6
-   * - Worst point's frequency, the model's pole (kHz)
+     - 42.2, 42.2
+     - 43.2, 43.2
+     - 44.4, 44.4
+     - 44.1, 44.1
+   * - Worst point's frequency (kHz)
      - 15.8
-     - 10.0
      - 15.8
-     - 25.1
+     - 17.8
+     - 28.2
+   * - Rejection at 1 MHz, model and transistors (dB)
+     - 69.0, 69.0
+     - 72.0, 72.0
+     - 72.2, 72.2
+     - 66.7, 66.7
    * - Output current at the far temperature, difference (%)
-     - 0.006 (70 C)
-     - 0.39 (70 C)
      - 0.19 (70 C)
-     - 0.29 (0 C)
+     - 0.41 (70 C)
+     - 0.31 (70 C)
+     - 0.15 (0 C)
 
 The start-up delay agrees by construction on the 100 us ramp that it is fitted
-on. The 100 Hz rejection comes from the static supply slope, and at ss_cold it
-reads 3.4 dB better than the transistors, whose rejection already falls below
-1 kHz there. Above the worst point the model's rejection stays at most 3 dB
-below its worst figure, while the transistors' rises again, so the model is
-pessimistic there. The model holds no mismatch, noise or output compliance.
+on. The 100 Hz rejection comes from the zero and the static supply slope, and
+at ss_cold it reads 5.7 dB better than the transistors, whose rejection
+already falls below 1 kHz there. Between the worst point and about 1.5 MHz
+the model follows the transistors within about 2 dB (read from each corner's
+fitted zero and poles against its rejection sweep, not played in Icarus).
+Above about 3 MHz the transistors' rejection levels off near 72 dB while the
+model's keeps rising at 20 dB a decade, so there the model is optimistic, by
+13 to 19 dB at 10 MHz. The fit is exact at 1 MHz only when STEP_NS is 16 ns or
+less (the model bench uses 15.625 ns). The model holds no mismatch, noise or
+output compliance.
 
 Its testbench, model/majolica_bias_tb.sv, holds the model to its own equations
 with fixed parameters: VREF and every IOUT at 0, 27 and 70 C and at 1.62, 1.8
 and 1.98 V, the start-up delay after a 100 us ramp, the rejection of a 10 mV
-tone at 1 kHz and at the worst point, outputs that read not valid below the
-headroom supply and after a brown-out, and a power-up that fails on any
+tone at 1 kHz, 16 kHz, 100 kHz and 1 MHz, outputs that read not valid below
+the headroom supply and after a brown-out, and a power-up that fails on any
 unknown or NaN output once the delay has passed. It prints ``failures = 0`` in
-52 checks.
+54 checks.
 
 Noise
 -----
 
 ngspice's devices are silent in a transient run, so the output noise is an
-estimate from .noise at tt, with ref_core and follower extracted (``make
+estimate from .noise at tt, with the five blocks extracted (``make
 noise``, which runs bench noise of signoff/noise/noise.toml). ngspice keeps a
 behavioural resistor silent unless ``enable_noisy_r`` is set before the deck
 is read, and res_xhigh_po's body is one, so that configuration sets it.
@@ -367,28 +388,33 @@ is read, and res_xhigh_po's body is one, so that configuration sets it.
    * - Figure at VREF
      - Value
    * - Integrated, 1 Hz to 10 MHz
-     - 51.3 uV rms
+     - 52.3 uV rms
    * - Density at 10 Hz
-     - 1218 nV/sqrt(Hz)
+     - 1210 nV/sqrt(Hz)
    * - Density at 1 kHz
-     - 656 nV/sqrt(Hz)
+     - 639 nV/sqrt(Hz)
    * - Density at 100 kHz
-     - 11.3 nV/sqrt(Hz)
+     - 12.0 nV/sqrt(Hz)
 
-The follower contributes 52 % of the noise power and the core 45 %. The largest
-single contributor is the core's native device (36 %), followed by the four
-sink units of the follower's mirror (4.3 % each). No device gives negative
-noise. The V-to-I's resistor makes noise at the expected 4kTR (its body and
-end resistances in the ratio of their values), and it gives 0.38 % of the
-noise power at VREF and 0.14 % at IOUT0's load, where the total is 428 uV rms.
+The follower contributes 50 % of the noise power and the core 46 %. The largest
+single contributor is the core's native device (37.5 %), followed by the four
+sink units of the follower's mirror (4.2 % each). No device gives negative
+noise. The V-to-I's resistor makes noise at the expected 4kTR: its bodies give
+1315 times the power of its heads, a quarter of the four-segment string's
+ratio, since sixteen segments have four times the heads. It gives 0.42 % of
+the noise power at VREF and 0.18 % at IOUT0's load, where the total is
+368 uV rms.
 
 Layout
 ------
 
-ref_core and follower are drawn by the klayout.db scripts layout/ref_core.py
-and layout/follower.py (``make gds``), and both are clean in DRC and match their
-schematics in LVS in their own configurations (``signoff run
-signoff/ref_core.toml`` and ``signoff run signoff/follower.toml``).
+Every block is drawn by a short klayout.db script in layout/ (``make gds``),
+and each is clean in KLayout's and Magic's DRC decks and matches its
+schematic in LVS in its own configuration (``signoff run signoff/NAME.toml``,
+which CI runs). The top, majolica_bias, is not drawn yet, so its nets between
+blocks carry wire loads estimated from a floorplan sketch in
+cells/majolica_bias.sp. The V-to-I's extraction takes the resistor's
+temperature law from layout/vtoi_law.py.
 
 .. list-table::
    :header-rows: 1
@@ -399,14 +425,38 @@ signoff/ref_core.toml`` and ``signoff run signoff/follower.toml``).
    * - ref_core
      - 964 um2
      - the native device in the middle of sixteen M1 units in one orientation, VSS dummies at each end, M3 and M4 halves in ABBA order with dummies
+   * - startup
+     - 9093 um2
+     - each replica native beside its thick-oxide diodes in one orientation, the sense and pull-down chains' 4/2 units interleaved in one row with dummies, the PFET mirror in one row with dummies
    * - follower
      - 13743 um2
      - input pair in two rows of ABBA units with dummies, mirror in DSSDDSSD and ABBA order with dummies, Cf as six MIM units on one plate
+   * - vtoi
+     - 2709 um2
+     - sixteen resistor segments side by side in one direction with a dummy at each end, input pair and load each ABBA with dummies
+   * - dist_mirror
+     - 2564 um2
+     - input and four outputs interleaved ABCDE EDCBA twice, mirror units and cascodes alike, dummies at the row ends
+   * - total
+     - 29073 um2
+     - five blocks, before the top's wiring
 
 .. figure:: ref_core.png
 
    ref_core (doc/layout_png.py).
 
+.. figure:: startup.png
+
+   startup (doc/layout_png.py).
+
 .. figure:: follower.png
 
    follower (doc/layout_png.py).
+
+.. figure:: vtoi.png
+
+   vtoi (doc/layout_png.py).
+
+.. figure:: dist_mirror.png
+
+   dist_mirror (doc/layout_png.py).
