@@ -201,15 +201,7 @@ via(XS + 0.5, 11.9, "met1", "met2")
 # substrate ring on VSS
 inner = cell.top.dbbox()
 rl, rb, rr, rt = inner.left - 2.0, inner.bottom - 2.0, inner.right + 2.0, inner.top + 2.0
-for x0, y0, x1, y1 in ((rl, rb, rr, rb + 0.53), (rl, rt - 0.53, rr, rt),
-                       (rl, rb, rl + 0.53, rt), (rr - 0.53, rb, rr, rt)):
-    box("tap", x0, y0, x1, y1)
-    box("psdm", x0 - 0.2, y0 - 0.2, x1 + 0.2, y1 + 0.2)
-    box("li", x0, y0, x1, y1)
-    box("met1", x0, y0, x1, y1)
-    if x1 - x0 < 1.0:
-        y0, y1 = y0 + 0.83, y1 - 0.83
-    cell.stack(x0, y0, x1, y1, "li", "met1", base=True)
+cell.tap_ring(rl, rb, rr, rt, 0.53)
 
 # sink source to the ring
 cuts("mcon", XN + 0.2, NY[2] + 0.215, XN + 0.8, NY[2] + 0.385, 0.36)

@@ -7,19 +7,6 @@ cell = Cell("follower")
 rect, label, cuts, stack, poly_contact = cell.box, cell.label, cell.cuts, cell.stack, cell.poly_contact
 
 
-def row(x0, y0, width, lengths, sd=0.62):
-    """one diffusion strip with vertical gates, returns the columns and the gates"""
-    columns, gates = [], []
-    x = x0
-    for length in lengths:
-        columns.append((x, x + sd))
-        gates.append((x + sd, x + sd + length))
-        x += sd + length
-    columns.append((x, x + sd))
-    rect("diff", x0, y0, x + sd, y0 + width)
-    return columns, gates
-
-
 def column_contacts(column, y0, y1, high="met1"):
     centre = (column[0] + column[1]) / 2
     stack(centre - 0.165, y0, centre + 0.165, y1, "li", high, base=True)
@@ -60,7 +47,7 @@ in_strip = (py + 10.75, py + 11.25)
 fb_strips = {"lower": (py - 0.95, py - 0.45), "upper": (py + 22.45, py + 22.95)}
 pair_right = px + 19 * 0.62 + 18 * pair_l
 for side, (y0, pattern) in rows.items():
-    columns, gates = row(px, y0, pair_w, [pair_l] * 18)
+    columns, gates = cell.strip(px, y0, pair_w, [pair_l] * 18)
     for k, column in enumerate(columns):
         if k in (0, 18) or k % 2 == 1:
             net = "common"
@@ -128,7 +115,7 @@ stack(px - 3.0, shield[0], px + 56.0, shield[1], "li", "met1", base=True)
 
 # tail and cascodes, one strip in their own well on VDD
 tx, ty = px + 34.855, py + 28.7
-tail_columns, tail_gates = row(tx, ty, 2.0, [2.0, 8.0, 8.0, 2.0])
+tail_columns, tail_gates = cell.strip(tx, ty, 2.0, [2.0, 8.0, 8.0, 2.0])
 for k in (0, 2, 4):
     column_contacts(tail_columns[k], ty + 0.1, ty + 1.9)
 rect("psdm", tx - 0.3, ty - 0.3, tail_columns[-1][1] + 0.3, ty + 2.3)
@@ -201,7 +188,7 @@ x = mx
 active = []
 for island in islands:
     count = 1 if island == "dummy" else 2 * len(island)
-    columns, gates = row(x, top_y, top_w, [1.0] * count)
+    columns, gates = cell.strip(x, top_y, top_w, [1.0] * count)
     for k, column in enumerate(columns):
         if island == "dummy":
             centre = column_contacts(column, top_y + 0.1, top_y + top_w - 0.1, high="li")
@@ -274,15 +261,7 @@ rect("met4", channel["OUT"][0], cap_top - 1.0, channel["OUT"][1], py - 2.2)
 # substrate ring on VSS
 inner = cell.top.dbbox()
 rl, rb, rr, rt = inner.left - 2.0, inner.bottom - 2.0, inner.right + 2.0, inner.top + 2.0
-for x0, y0, x1, y1 in ((rl, rb, rr, rb + 0.53), (rl, rt - 0.53, rr, rt),
-                       (rl, rb, rl + 0.53, rt), (rr - 0.53, rb, rr, rt)):
-    rect("tap", x0, y0, x1, y1)
-    rect("psdm", x0 - 0.2, y0 - 0.2, x1 + 0.2, y1 + 0.2)
-    rect("li", x0, y0, x1, y1)
-    rect("met1", x0, y0, x1, y1)
-    if x1 - x0 < 1.0:
-        y0, y1 = y0 + 0.83, y1 - 0.83
-    stack(x0, y0, x1, y1, "li", "met1", base=True)
+cell.tap_ring(rl, rb, rr, rt, 0.53)
 
 # VSS joins to the ring
 stack(0.0, -1.9, cap_right, -0.6, "met2", "met3")

@@ -89,6 +89,30 @@ class Cell:
         self.box("npc", x1 - 0.05, y1 - 0.05, x2 + 0.05, y2 + 0.05)
         self.stack(x1, y1, x2, y2, "li", high, base=True)
 
+    def strip(self, x0, y0, width, lengths, sd=0.62):
+        """One diffusion strip with vertical gates of the given lengths; its columns and gates."""
+        columns, gates = [], []
+        x = x0
+        for length in lengths:
+            columns.append((x, x + sd))
+            gates.append((x + sd, x + sd + length))
+            x += sd + length
+        columns.append((x, x + sd))
+        self.box("diff", x0, y0, x + sd, y0 + width)
+        return columns, gates
+
+    def tap_ring(self, left, bottom, right, top, width):
+        """Substrate tap ring on li and met1 just inside the given outline."""
+        for x0, y0, x1, y1 in ((left, bottom, right, bottom + width), (left, top - width, right, top),
+                               (left, bottom, left + width, top), (right - width, bottom, right, top)):
+            self.box("tap", x0, y0, x1, y1)
+            self.box("psdm", x0 - 0.2, y0 - 0.2, x1 + 0.2, y1 + 0.2)
+            self.box("li", x0, y0, x1, y1)
+            self.box("met1", x0, y0, x1, y1)
+            if x1 - x0 < 1.0:
+                y0, y1 = y0 + 0.83, y1 - 0.83
+            self.stack(x0, y0, x1, y1, "li", "met1", base=True)
+
     def write(self, path):
         os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
         self.layout.write(path)

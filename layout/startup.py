@@ -326,15 +326,7 @@ for key, xs in track_x.items():
             raise ValueError(f"vias on {key} at {left:.3f} and {right:.3f}")
 
 # substrate ring on VSS
-for x0, y0, x1, y1 in ((0, 0, ring_right, RING), (0, RING_TOP, ring_right, RING_TOP + RING),
-                       (0, 0, RING, RING_TOP + RING), (ring_right - RING, 0, ring_right, RING_TOP + RING)):
-    rect("tap", x0, y0, x1, y1)
-    rect("psdm", x0 - 0.2, y0 - 0.2, x1 + 0.2, y1 + 0.2)
-    rect("li", x0, y0, x1, y1)
-    rect("met1", x0, y0, x1, y1)
-    if x1 - x0 < 1.0:
-        y0, y1 = y0 + 0.83, y1 - 0.83
-    stack(x0, y0, x1, y1, "li", "met1", base=True)
+cell.tap_ring(0, 0, ring_right, RING_TOP + RING, RING)
 
 # ports and probed nets
 label("met1", "VSS", RING / 2, RING_TOP / 2)

@@ -6,19 +6,6 @@ cell = Cell("vtoi")
 rect, label, cuts, stack, poly_contact = cell.box, cell.label, cell.cuts, cell.stack, cell.poly_contact
 
 
-def row(x0, y0, width, lengths, sd=0.62):
-    """one diffusion strip with vertical gates, returns the columns and the gates"""
-    columns, gates = [], []
-    x = x0
-    for length in lengths:
-        columns.append((x, x + sd))
-        gates.append((x + sd, x + sd + length))
-        x += sd + length
-    columns.append((x, x + sd))
-    rect("diff", x0, y0, x + sd, y0 + width)
-    return columns, gates
-
-
 def middle(span):
     return (span[0] + span[1]) / 2
 
@@ -53,7 +40,7 @@ stack(20.25, ng_y[0], 20.75, ng_y[1], "met2", "met4")
 
 # pass device, two fingers with the drain in the middle
 px, py = 25.0, 1.5
-pass_columns, pass_gates = row(px, py, 5.0, [1.0, 1.0])
+pass_columns, pass_gates = cell.strip(px, py, 5.0, [1.0, 1.0])
 rect("nsdm", px - 0.125, py - 0.125, pass_columns[-1][1] + 0.125, py + 5.125)
 for gate in pass_gates:
     rect("poly", gate[0], py - 0.2, gate[1], py + 5.95)
@@ -112,7 +99,7 @@ stack(da_trunk[0], turn[0], da_trunk[1], turn[1], "met1", "met2")
 
 # input pair, dummy A B B A dummy, in its own well on the common source
 ax, ay = 3.0, 27.0
-pair_columns, pair_gates = row(ax, ay, 2.0, [4.0] * 6)
+pair_columns, pair_gates = cell.strip(ax, ay, 2.0, [4.0] * 6)
 pair_right = pair_columns[-1][1]
 rect("psdm", ax - 0.125, ay - 0.125, pair_right + 0.125, ay + 2.125)
 in_strip = (ay - 0.95, ay - 0.45)
@@ -163,7 +150,7 @@ rect("nwell", 1.2, ay - 0.7, pair_right + 1.3, ay + 3.2)
 
 # tail and cascodes, one strip in their own well on VDD
 tx, ty = 5.0, 33.7
-tail_columns, tail_gates = row(tx, ty, 2.0, [2.0, 8.0, 8.0, 2.0])
+tail_columns, tail_gates = cell.strip(tx, ty, 2.0, [2.0, 8.0, 8.0, 2.0])
 tail_right = tail_columns[-1][1]
 for k in (0, 2, 4):
     column_contacts(tail_columns[k], ty + 0.1, ty + 1.9)
@@ -237,15 +224,7 @@ for y0, y1 in ((ry, ry + 0.5), (res_top - 0.5, res_top)):
 # substrate ring on VSS
 inner = cell.top.dbbox()
 rl, rb, rr, rt = inner.left - 2.0, inner.bottom - 2.0, inner.right + 2.0, inner.top + 2.0
-for x0, y0, x1, y1 in ((rl, rb, rr, rb + 0.53), (rl, rt - 0.53, rr, rt),
-                       (rl, rb, rl + 0.53, rt), (rr - 0.53, rb, rr, rt)):
-    rect("tap", x0, y0, x1, y1)
-    rect("psdm", x0 - 0.2, y0 - 0.2, x1 + 0.2, y1 + 0.2)
-    rect("li", x0, y0, x1, y1)
-    rect("met1", x0, y0, x1, y1)
-    if x1 - x0 < 1.0:
-        y0, y1 = y0 + 0.83, y1 - 0.83
-    stack(x0, y0, x1, y1, "li", "met1", base=True)
+cell.tap_ring(rl, rb, rr, rt, 0.53)
 
 # VSS joins to the ring
 rect("met3", 0.0, -1.9, cap_side + 2.0, 0.0)

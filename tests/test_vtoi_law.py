@@ -2,6 +2,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import pytest
+
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "layout" / "vtoi_law.py"
 CASES = ROOT / "tests" / "cases" / "vtoi_law"
@@ -59,27 +61,19 @@ def test_missing_netlist_fails(tmp_path):
     assert not (tmp_path / "vtoi.spice").exists()
 
 
-def test_netlist_without_resistor_fails(tmp_path):
-    text = "".join(line + "\n" for line in EXTRACTED.splitlines() if "res_xhigh_po" not in line and "+ l=" not in line)
-    result = run(case("no_resistor.spice", text), tmp_path / "vtoi.spice")
+def without_resistors(text):
+    return "".join(line + "\n" for line in text.splitlines() if "res_xhigh_po" not in line and "+ l=" not in line)
+
+
+@pytest.mark.parametrize("name,garble,message", [
+    ("no_resistor.spice", without_resistors, "no sky130_fd_pr__res_xhigh_po"),
+    ("bad_length.spice", lambda text: text.replace("l=40.145", "l=40.1x5"), "cannot read l=40.1x5"),
+    ("no_vtoi.spice", lambda text: text.replace(".subckt vtoi", ".subckt follower"), "no .subckt vtoi"),
+])
+def test_a_garbled_netlist_fails(tmp_path, name, garble, message):
+    result = run(case(name, garble(EXTRACTED)), tmp_path / "vtoi.spice")
     assert result.returncode != 0
-    assert "no sky130_fd_pr__res_xhigh_po" in result.stderr
-    assert not (tmp_path / "vtoi.spice").exists()
-
-
-def test_unreadable_length_fails(tmp_path):
-    text = EXTRACTED.replace("l=40.145", "l=40.1x5")
-    result = run(case("bad_length.spice", text), tmp_path / "vtoi.spice")
-    assert result.returncode != 0
-    assert "cannot read l=40.1x5" in result.stderr
-    assert not (tmp_path / "vtoi.spice").exists()
-
-
-def test_netlist_without_vtoi_fails(tmp_path):
-    text = EXTRACTED.replace(".subckt vtoi", ".subckt follower")
-    result = run(case("no_vtoi.spice", text), tmp_path / "vtoi.spice")
-    assert result.returncode != 0
-    assert "no .subckt vtoi" in result.stderr
+    assert message in result.stderr
     assert not (tmp_path / "vtoi.spice").exists()
 
 
