@@ -14,17 +14,24 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 
-DECK = """majolica-bias output currents at {vdd} V, {temp} C
+# the retention variant runs at mid-scale, code 16, from the bench's trim pins
+TOPS = {
+    "main": ("majolica-bias", "cells/majolica_bias.sp", "", "majolica_bias"),
+    "retention": ("majolica-bias retention variant", "cells/retention/majolica_bias_ret.sp",
+                  ".include {root}/benches/trim_pins.inc\n", "trim4 trim3 trim2 trim1 trim0 majolica_bias_ret"),
+}
+
+DECK = """{title} output currents at {vdd} V, {temp} C
 .include {header}
 .param tj={temp}
 .include {netlist}
-.include {root}/cells/majolica_bias.sp
+.include {root}/{top}
 .include {root}/benches/loads.inc
-
+{pins}
 vrail rail 0 {{vdd}}
 rrail rail rail_l 10
 lrail rail_l vdd 1n
-xdut vdd 0 vref iout0 iout1 iout2 iout3 majolica_bias
+xdut vdd 0 vref iout0 iout1 iout2 iout3 {instance}
 vout0 iout0 iout0_d 0
 xload0 iout0_d iout0_d 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -52,15 +59,25 @@ def figures(op):
     return None, {"iout_min_na": min(currents), "iout_max_na": max(currents)}
 
 
-def main():
+def main(argv):
+    variant = argv[1] if len(argv) > 1 else "main"
+    if len(argv) > 2 or variant not in TOPS:
+        print("usage: iout.py [" + "|".join(TOPS) + "]", file=sys.stderr)
+        return 2
+    title, top, pins, instance = TOPS[variant]
+    root = Path(__file__).resolve().parent.parent
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
         deck = DECK.format(
+            title=title,
+            top=top,
+            pins=pins.format(root=root),
+            instance=instance,
             vdd=os.environ["SIGNOFF_VDD"],
             temp=os.environ["SIGNOFF_TEMP"],
             header=os.environ["SIGNOFF_HEADER"],
             netlist=os.environ["SIGNOFF_NETLIST"],
-            root=Path(__file__).resolve().parent.parent,
+            root=root,
         )
     except KeyError as error:
         print(f"iout: {error.args[0]} is not set", file=sys.stderr)
@@ -84,4 +101,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv))

@@ -343,10 +343,12 @@ def bench_tc(op, folder):
     return report(figures, started(op))
 
 
-def bench_line(op, folder):
-    supplies, (vref,) = read_table(folder / "line.dat", 1)
-    supplies, vref = within(supplies, vref, 1.62, 1.98)
-    return report({"ls_pct_per_v": line_pct_per_v(supplies, vref)}, started(op))
+def line_bench(low, high):
+    def bench(op, folder):
+        supplies, (vref,) = read_table(folder / "line.dat", 1)
+        supplies, vref = within(supplies, vref, low, high)
+        return report({"ls_pct_per_v": line_pct_per_v(supplies, vref)}, started(op))
+    return bench
 
 
 def bench_psrr(op, folder):
@@ -369,10 +371,41 @@ def bench_loop(op, folder):
     return text + f"\nunity_hz = {crossing:.6g}"
 
 
-def bench_headroom(op, folder):
-    supplies, series = read_table(folder / "headroom.dat", 5)
-    text = report({}, started(op))
-    return text + f"\nlowest_supply_v = {lowest_supply(supplies, series):.6g}"
+def headroom_bench(reference):
+    def bench(op, folder):
+        supplies, series = read_table(folder / "headroom.dat", 5)
+        reason = started(op)
+        if reason:
+            return f"not started: {reason}\nlowest_supply_v = 10"
+        return f"lowest_supply_v = {lowest_supply(supplies, series, reference):.6g}"
+    return bench
+
+
+def floors(op):
+    """The OTAs' floors and their inputs' source-drain voltages, from the operating point."""
+    needed = ["vref_core", "s", "ng", "vtoi_cs", "vtoi_da", "follower_common", "follower_mirror", "vref"]
+    missing = [name for name in needed if name not in op]
+    if missing:
+        raise MeasureError("operating point lacks " + ", ".join(missing))
+    input_vsg = op["vtoi_cs"] - op["vref_core"]
+    pass_vgs = op["ng"] - op["s"]
+    return {
+        "ng_top_v": input_vsg - pass_vgs,
+        "ng_bottom_v": op["s"] + pass_vgs,
+        "vtoi_load_v": op["vref_core"] + input_vsg - op["vtoi_da"],
+        "follower_load_v": op["follower_common"] - op["follower_mirror"],
+        "vtoi_input_vsd_v": min(op["vtoi_cs"] - op["vtoi_da"], op["vtoi_cs"] - op["ng"]),
+        "follower_input_vsd_v": min(op["follower_common"] - op["follower_mirror"], op["follower_common"] - op["vref"]),
+    }
+
+
+def bench_floors(op, folder):
+    values = floors(op)
+    values["load_v"] = min(values["vtoi_load_v"], values["follower_load_v"])
+    reason = started(op)
+    lines = [f"not started: {reason}"] if reason else []
+    lines += [f"{name} = {-1.0 if reason else value:.6g}" for name, value in values.items()]
+    return "\n".join(lines)
 
 
 def power_up_bench(data):
@@ -406,12 +439,15 @@ def bench_mismatch(op, folder):
 BENCHES = {
     "top": bench_top,
     "tc": bench_tc,
-    "line": bench_line,
+    "line": line_bench(1.62, 1.98),
+    "line_ret": line_bench(1.08, 1.32),
     "psrr": bench_psrr,
     "compliance": bench_compliance,
     "loop": bench_loop,
     "mismatch": bench_mismatch,
-    "headroom": bench_headroom,
+    "headroom": headroom_bench(1.8),
+    "headroom_ret": headroom_bench(1.2),
+    "floors": bench_floors,
     "ramp": bench_ramp,
     "brownout": bench_brownout,
 }

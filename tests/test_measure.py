@@ -421,3 +421,55 @@ def test_ramp_bench_fails_its_figures_while_the_stack_stays_on(tmp_path):
     assert "stack on" in stuck
     assert "\nrelease_fraction = 0\n" in stuck
     assert stuck.endswith("settle_after_ms = 1000")
+
+
+def floors_op(**changes):
+    op = started_op(ng=0.35, vtoi_cs=0.62, vtoi_da=0.40, follower_common=0.60, follower_mirror=0.45)
+    op.update(changes)
+    return op
+
+
+def test_floors_known_answer():
+    values = measure.floors(floors_op())
+    # input vsg 0.392, pass vgs 0.122
+    assert values["ng_top_v"] == pytest.approx(0.270)
+    assert values["ng_bottom_v"] == pytest.approx(0.350)
+    assert values["vtoi_load_v"] == pytest.approx(0.220)
+    assert values["follower_load_v"] == pytest.approx(0.150)
+    assert values["vtoi_input_vsd_v"] == pytest.approx(0.220)
+
+
+@pytest.mark.parametrize("vtoi_da, follower_mirror, lowest", [(0.55, 0.45, 0.07), (0.40, 0.53, 0.07)])
+def test_floors_bench_takes_the_lower_load_in_either_order(tmp_path, vtoi_da, follower_mirror, lowest):
+    text = measure.bench_floors(floors_op(vtoi_da=vtoi_da, follower_mirror=follower_mirror), tmp_path)
+    assert f"load_v = {lowest:g}" in text
+
+
+def test_floors_bench_fails_every_floor_when_not_started(tmp_path):
+    text = measure.bench_floors(floors_op(iout1=1e-12), tmp_path)
+    assert text.startswith("not started")
+    assert "ng_top_v = -1" in text and "load_v = -1" in text
+
+
+def test_floors_need_the_ota_nodes():
+    op = floors_op()
+    del op["vtoi_cs"]
+    with pytest.raises(measure.MeasureError):
+        measure.floors(op)
+
+
+def test_retention_line_reads_only_1p08_to_1p32_v(tmp_path):
+    supplies = [1.06 + 0.02 * k for k in range(14)]
+    volts = [0.5 if v < 1.07 else 0.224 + 0.00224 * (v - 1.08) / 0.24 for v in supplies]
+    (tmp_path / "line.dat").write_text("".join(f"{s:.4f} {v:.8f}\n" for s, v in zip(supplies, volts)))
+    text = measure.BENCHES["line_ret"](started_op(), tmp_path)
+    # 2.24 mV over 0.24 V on a 225.1 mV mean
+    assert float(text.split(" = ")[1]) == pytest.approx(4.146, abs=0.01)
+
+
+def test_retention_headroom_refers_to_1p2_v():
+    supplies = [0.9 + 0.01 * k for k in range(41)]
+    vref = [0.224 if v >= 0.9699 else 0.20 for v in supplies]
+    assert measure.lowest_supply(supplies, [vref], reference=1.2) == pytest.approx(0.97)
+    with pytest.raises(measure.MeasureError):
+        measure.lowest_supply(supplies, [vref])

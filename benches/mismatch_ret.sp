@@ -1,0 +1,29 @@
+majolica-bias retention variant vref of one mismatch sample
+.include $ROOT/cells/retention/majolica_bias_ret.sp
+.include $ROOT/benches/loads.inc
+.include $ROOT/benches/trim_pins.inc
+
+vrail rail 0 {vdd}
+rrail rail rail_l 10
+lrail rail_l vdd 1n
+xdut vdd 0 vref iout0 iout1 iout2 iout3 trim4 trim3 trim2 trim1 trim0 majolica_bias_ret
+vout0 iout0 iout0_d 0
+xload0 iout0_d iout0_d 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+.control
+* operating point from a power-up of the whole circuit, so only a working start-up gives one
+optran 0 0 0 10u 4m 0
+op
+echo op_vref_core = $&v(xdut.vref_core)
+echo op_vref = $&v(vref)
+echo op_s = $&v(xdut.s)
+echo op_iout0 = $&i(vout0)
+echo op_iout1 = $&@m.xload1.msky130_fd_pr__nfet_01v8[id]
+echo op_iout2 = $&@m.xload2.msky130_fd_pr__nfet_01v8[id]
+echo op_iout3 = $&@m.xload3.msky130_fd_pr__nfet_01v8[id]
+let core_vds_m2 = v(xdut.xcore.a) - v(xdut.vref_core)
+let core_vds_m5 = v(xdut.pgc) - v(xdut.xcore.a)
+echo core_vds_m2 = $&core_vds_m2
+echo core_vds_m5 = $&core_vds_m5
+.endc
+.end

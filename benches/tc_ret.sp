@@ -1,0 +1,29 @@
+majolica-bias retention variant vref from 0 to 70 C
+.include $ROOT/cells/retention/majolica_bias_ret.sp
+.include $ROOT/benches/loads.inc
+.include $ROOT/benches/trim_pins.inc
+
+vrail rail 0 {vdd}
+rrail rail rail_l 10
+lrail rail_l vdd 1n
+xdut vdd 0 vref iout0 iout1 iout2 iout3 trim4 trim3 trim2 trim1 trim0 majolica_bias_ret
+* iout0 sits on its diode through a 0 V probe
+vout0 iout0 iout0_d 0
+xload0 iout0_d iout0_d 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+.control
+* operating point from a power-up of the whole circuit, so only a working start-up gives one
+optran 0 0 0 10u 4m 0
+op
+echo op_vref_core = $&v(xdut.vref_core)
+echo op_vref = $&v(vref)
+echo op_s = $&v(xdut.s)
+echo op_iout0 = $&i(vout0)
+echo op_iout1 = $&@m.xload1.msky130_fd_pr__nfet_01v8[id]
+echo op_iout2 = $&@m.xload2.msky130_fd_pr__nfet_01v8[id]
+echo op_iout3 = $&@m.xload3.msky130_fd_pr__nfet_01v8[id]
+* the sweep's first point is solved afresh and can sit off the settled state, so it lies outside the range the figure reads
+dc temp -5 70 5
+wrdata tc.dat v(vref) v(xdut.vref_core)
+.endc
+.end
