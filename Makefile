@@ -2,7 +2,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup sim check test gds model signoff headroom ramps brownout stalled crossings curves noise clean
+.PHONY: setup sim check test gds model signoff headroom ramps brownout stalled crossings curves noise headroom_ret trim_records clean
 
 sim: setup gds
 	signoff sim signoff/majolica.toml top --corner tt
@@ -82,6 +82,17 @@ curves: gds
 # output noise estimate at tt from .noise, on the extracted core and follower (outside CI)
 noise: gds
 	signoff sim signoff/noise/noise.toml noise --corner tt --out build/noise
+
+RET_CORNERS := tt,ss_cold,sf_cold,fs_cold,ff_hot
+
+# retention variant: lowest supply that keeps vref and every iout within 1% of their 1.2 V values (outside CI)
+headroom_ret: setup
+	signoff sim -j 3 signoff/retention.toml headroom --corner ss_cold,sf_cold,fs_cold
+
+# retention variant: the major carry while running, and a power-up with the trim pins undriven (outside CI)
+trim_records: setup
+	signoff sim -j 4 signoff/retention.toml carry --corner $(RET_CORNERS)
+	signoff sim -j 4 signoff/retention.toml float --corner $(RET_CORNERS)
 
 clean:
 	rm -rf build

@@ -1,4 +1,4 @@
-majolica-bias retention variant supply sweep down to 0.9 V
+majolica-bias retention variant supply sweep down to 0.7 V
 .include $ROOT/cells/retention/majolica_bias_ret.sp
 .include $ROOT/benches/loads.inc
 .include $ROOT/benches/trim_pins.inc
@@ -33,7 +33,7 @@ echo out_vsd2_v = $&out_vsd2
 echo out_vsd3_v = $&out_vsd3
 save v(vref) i(vout0) @m.xload1.msky130_fd_pr__nfet_01v8[id] @m.xload2.msky130_fd_pr__nfet_01v8[id] @m.xload3.msky130_fd_pr__nfet_01v8[id]
 * the sweep's first point is solved afresh and can sit off the settled state, so it lies outside the range the figure reads
-dc vrail 1.3 0.9 -0.01
+dc vrail 1.3 0.7 -0.01
 wrdata headroom.dat v(vref) i(vout0) @m.xload1.msky130_fd_pr__nfet_01v8[id] @m.xload2.msky130_fd_pr__nfet_01v8[id] @m.xload3.msky130_fd_pr__nfet_01v8[id]
 .endc
 .end

@@ -427,6 +427,37 @@ bench_ramp = power_up_bench("ramp.dat")
 bench_brownout = power_up_bench("brownout.dat")
 
 
+def code_change(times, current, vref, change, window=0.5e-3, band=0.01):
+    """Output current before a trim code change and at the end, and its settling after the change."""
+    end = times[-1]
+    if not 0 <= change < end - 2 * window:
+        raise MeasureError("the code change leaves no settled end to read")
+    current = [abs(value) for value in current]
+    final = mean_between(times, current, end - window, end)
+    after = [(t, i) for t, i in zip(times, current) if t >= change]
+    figures = {
+        "iout_final_na": final * 1e9,
+        "settle_ms": max(0.0, settle_ms(times, current, change, end - window, end, band)),
+        "peak_pct": max(abs(i / final - 1) for _, i in after) * 100,
+        "vref_settle_ms": max(0.0, settle_ms(times, vref, change, end - window, end, band)),
+    }
+    if change > window:
+        before = mean_between(times, current, change - window, change - 0.05 * window)
+        figures["iout_before_na"] = before * 1e9
+        figures["move_pct"] = (final / before - 1) * 100
+    return figures
+
+
+def bench_code_change(op, folder):
+    if "tchange" not in op:
+        raise MeasureError("operating point lacks tchange")
+    times, (current, vref) = read_table(folder / "carry.dat", 2)
+    reason = started(op)
+    lines = [f"not started: {reason}"] if reason else []
+    lines += [f"{name} = {value:.6g}" for name, value in code_change(times, current, vref, op["tchange"]).items()]
+    return "\n".join(lines)
+
+
 def bench_mismatch(op, folder):
     reason = started(op)
     if reason:
@@ -448,6 +479,7 @@ BENCHES = {
     "headroom": headroom_bench(1.8),
     "headroom_ret": headroom_bench(1.2),
     "floors": bench_floors,
+    "code_change": bench_code_change,
     "ramp": bench_ramp,
     "brownout": bench_brownout,
 }

@@ -39,8 +39,7 @@ vrail rail 0 {vdd}
 rrail rail rail_l 10
 lrail rail_l vdd 1n
 xdut vdd 0 vref iout0 iout1 iout2 iout3 trim4 trim3 trim2 trim1 trim0 majolica_bias_ret
-vout0 iout0 iout0_d 0
-xload0 iout0_d iout0_d 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xload0 iout0 iout0 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 {pins}
 .control
 * operating point from a power-up of the whole circuit, so only a working start-up gives one
@@ -52,7 +51,9 @@ optran 0 0 0 10u 4m 0
 STEP = """{alters}op
 echo op_vref_core_c{code} = $&v(xdut.vref_core)
 echo op_vref_c{code} = $&v(vref)
-echo op_iout0_c{code} = $&i(vout0)
+* each load's own drain current: a probe source's current also carries the node's charging
+* at the end of the power-up, which moved the steps by up to 1 LSB at 0 C
+echo op_iout0_c{code} = $&@m.xload0.msky130_fd_pr__nfet_01v8[id]
 echo op_iout1_c{code} = $&@m.xload1.msky130_fd_pr__nfet_01v8[id]
 echo op_iout2_c{code} = $&@m.xload2.msky130_fd_pr__nfet_01v8[id]
 echo op_iout3_c{code} = $&@m.xload3.msky130_fd_pr__nfet_01v8[id]

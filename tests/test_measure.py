@@ -473,3 +473,32 @@ def test_retention_headroom_refers_to_1p2_v():
     assert measure.lowest_supply(supplies, [vref], reference=1.2) == pytest.approx(0.97)
     with pytest.raises(measure.MeasureError):
         measure.lowest_supply(supplies, [vref])
+
+
+def carry_trace(step_at=3e-3, before=47e-9, after=48.5e-9, settle=0.2e-3):
+    times = [k * 1e-5 for k in range(801)]
+    current = [before if t < step_at else (after * 1.05 if t < step_at + settle else after) for t in times]
+    return times, current, [0.224] * len(times)
+
+
+def test_code_change_known_answer():
+    figures = measure.code_change(*carry_trace(), 3e-3)
+    assert figures["move_pct"] == pytest.approx(3.19, abs=0.01)
+    assert figures["settle_ms"] == pytest.approx(0.21, abs=0.011)
+    assert figures["peak_pct"] == pytest.approx(5.0, abs=0.01)
+    assert figures["iout_final_na"] == pytest.approx(48.5)
+
+
+def test_code_change_reads_a_fall_as_negative():
+    figures = measure.code_change(*carry_trace(before=48.5e-9, after=47e-9), 3e-3)
+    assert figures["move_pct"] == pytest.approx(-3.09, abs=0.01)
+
+
+def test_code_change_at_power_up_has_no_before():
+    figures = measure.code_change(*carry_trace(step_at=0.0), 0.0)
+    assert "move_pct" not in figures and figures["settle_ms"] == pytest.approx(0.21, abs=0.011)
+
+
+def test_code_change_needs_a_settled_end():
+    with pytest.raises(measure.MeasureError):
+        measure.code_change(*carry_trace(), 7.9e-3)

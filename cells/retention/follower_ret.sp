@@ -1,0 +1,43 @@
+* unity-gain vref follower, retention rail
+.subckt follower_ret VDD VSS IN OUT FB PB
+
+* mirror unit on pb, shared with the distribution mirror
+.param unit_w=8 unit_l=20
+* l = 20 is the longest pfet_01v8_lvt the kit's continuous models bin at w = 1, so l = 50 finds no model
+
+* tail, 2 units, about 24 nA
+xtail_0 common PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w={unit_w} l={unit_l} ad={0.29*unit_w} as={0.29*unit_w} pd={2*unit_w+0.58} ps={2*unit_w+0.58}
+xtail_1 common PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w={unit_w} l={unit_l} ad={0.29*unit_w} as={0.29*unit_w} pd={2*unit_w+0.58} ps={2*unit_w+0.58}
+
+* input pair, well on the common node
+* 4 x w=5 l=20 a side: 400 um2 for offset, and a w/l of 1 keeps vsg near 0.19 V at ff_hot,
+* where a 20/2.5 pair fell to 6 mV of vsg and ran in triode
+xin_0 mirror IN common common sky130_fd_pr__pfet_01v8_lvt w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xin_1 mirror IN common common sky130_fd_pr__pfet_01v8_lvt w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xin_2 mirror IN common common sky130_fd_pr__pfet_01v8_lvt w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xin_3 mirror IN common common sky130_fd_pr__pfet_01v8_lvt w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xfb_0 OUT FB common common sky130_fd_pr__pfet_01v8_lvt w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xfb_1 OUT FB common common sky130_fd_pr__pfet_01v8_lvt w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xfb_2 OUT FB common common sky130_fd_pr__pfet_01v8_lvt w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xfb_3 OUT FB common common sky130_fd_pr__pfet_01v8_lvt w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* mirror load
+* 4 x w=10 l=20 a side: wide enough for the pair's vsd at fs_cold, long for gain and matching
+xdiode_0 mirror mirror VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xdiode_1 mirror mirror VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xdiode_2 mirror mirror VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xdiode_3 mirror mirror VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xsink_0 OUT mirror VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xsink_1 OUT mirror VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xsink_2 OUT mirror VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xsink_3 OUT mirror VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* output capacitor
+* 6 x 28.7 um square, 9.99 pF, the dominant pole
+xcf_0 OUT VSS sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
+xcf_1 OUT VSS sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
+xcf_2 OUT VSS sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
+xcf_3 OUT VSS sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
+xcf_4 OUT VSS sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
+xcf_5 OUT VSS sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
+.ends follower_ret
