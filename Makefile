@@ -91,8 +91,8 @@ headroom_ret: setup
 
 # retention variant: the major carry while running, and a power-up with the trim pins undriven (outside CI)
 trim_records: setup
-	signoff sim -j 4 signoff/retention.toml carry --corner $(RET_CORNERS)
-	signoff sim -j 4 signoff/retention.toml float --corner $(RET_CORNERS)
+	signoff sim -j 2 signoff/retention.toml carry --corner $(RET_CORNERS)
+	signoff sim -j 2 signoff/retention.toml float --corner $(RET_CORNERS)
 
 clean:
 	rm -rf build

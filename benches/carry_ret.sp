@@ -29,10 +29,11 @@ xload0 iout0_d iout0_d 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.
 .meas tran op_iout1 find @m.xload1.msky130_fd_pr__nfet_01v8[id] at=7.9m
 .meas tran op_iout2 find @m.xload2.msky130_fd_pr__nfet_01v8[id] at=7.9m
 .meas tran op_iout3 find @m.xload3.msky130_fd_pr__nfet_01v8[id] at=7.9m
-.meas tran op_tchange param='tchange'
+* the change is taken where trim4 crosses half the supply
+.meas tran op_tchange when v(trim4)={vdd/2} rise=1
 
 .control
-save i(vout0) v(vref)
+save i(vout0) v(vref) v(trim4) v(xdut.vref_core) @m.xload1.msky130_fd_pr__nfet_01v8[id] @m.xload2.msky130_fd_pr__nfet_01v8[id] @m.xload3.msky130_fd_pr__nfet_01v8[id]
 run
 wrdata carry.dat i(vout0) v(vref)
 .endc

@@ -23,12 +23,13 @@ xload0 iout0_d iout0_d 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.
 .meas tran op_iout1 find @m.xload1.msky130_fd_pr__nfet_01v8[id] at=4.9m
 .meas tran op_iout2 find @m.xload2.msky130_fd_pr__nfet_01v8[id] at=4.9m
 .meas tran op_iout3 find @m.xload3.msky130_fd_pr__nfet_01v8[id] at=4.9m
-.meas tran op_tchange param='0'
+* settling counts from the start of the ramp
+.meas tran op_tchange find time at=0
 .meas tran trim_pin_max_v max v(trim4) from=0 to=5m
 .meas tran trim_pin_end_v find v(trim4) at=4.9m
 
 .control
-save i(vout0) v(vref) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
+save i(vout0) v(vref) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(xdut.vref_core) @m.xload1.msky130_fd_pr__nfet_01v8[id] @m.xload2.msky130_fd_pr__nfet_01v8[id] @m.xload3.msky130_fd_pr__nfet_01v8[id]
 run
 wrdata carry.dat i(vout0) v(vref)
 .endc

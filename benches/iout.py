@@ -32,8 +32,7 @@ vrail rail 0 {{vdd}}
 rrail rail rail_l 10
 lrail rail_l vdd 1n
 xdut vdd 0 vref iout0 iout1 iout2 iout3 {instance}
-vout0 iout0 iout0_d 0
-xload0 iout0_d iout0_d 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xload0 iout0 iout0 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .control
 * operating point from a power-up of the whole circuit, so only a working start-up gives one
@@ -42,7 +41,8 @@ op
 echo op_vref_core = $&v(xdut.vref_core)
 echo op_vref = $&v(vref)
 echo op_s = $&v(xdut.s)
-echo op_iout0 = $&i(vout0)
+* each load's own drain current: a probe source's current also carries the node's charging at the end of the power-up
+echo op_iout0 = $&@m.xload0.msky130_fd_pr__nfet_01v8[id]
 echo op_iout1 = $&@m.xload1.msky130_fd_pr__nfet_01v8[id]
 echo op_iout2 = $&@m.xload2.msky130_fd_pr__nfet_01v8[id]
 echo op_iout3 = $&@m.xload3.msky130_fd_pr__nfet_01v8[id]
