@@ -59,30 +59,27 @@ def figures(op):
     return None, {"iout_min_na": min(currents), "iout_max_na": max(currents)}
 
 
+def deck(vdd, temp, header, netlist, variant="main"):
+    """The output-current deck of one top at one supply and temperature."""
+    title, top, pins, instance = TOPS[variant]
+    root = Path(__file__).resolve().parent.parent
+    return DECK.format(title=title, top=top, pins=pins.format(root=root), instance=instance,
+                       vdd=vdd, temp=temp, header=header, netlist=netlist, root=root)
+
+
 def main(argv):
     variant = argv[1] if len(argv) > 1 else "main"
     if len(argv) > 2 or variant not in TOPS:
         print("usage: iout.py [" + "|".join(TOPS) + "]", file=sys.stderr)
         return 2
-    title, top, pins, instance = TOPS[variant]
-    root = Path(__file__).resolve().parent.parent
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
-        deck = DECK.format(
-            title=title,
-            top=top,
-            pins=pins.format(root=root),
-            instance=instance,
-            vdd=os.environ["SIGNOFF_VDD"],
-            temp=os.environ["SIGNOFF_TEMP"],
-            header=os.environ["SIGNOFF_HEADER"],
-            netlist=os.environ["SIGNOFF_NETLIST"],
-            root=root,
-        )
+        text = deck(os.environ["SIGNOFF_VDD"], os.environ["SIGNOFF_TEMP"], os.environ["SIGNOFF_HEADER"],
+                    os.environ["SIGNOFF_NETLIST"], variant)
     except KeyError as error:
         print(f"iout: {error.args[0]} is not set", file=sys.stderr)
         return 2
-    (folder / "iout.sp").write_text(deck)
+    (folder / "iout.sp").write_text(text)
     run = subprocess.run(["ngspice", "-b", "iout.sp"], cwd=folder, capture_output=True, text=True)
     (folder / "iout.log").write_text(run.stdout + run.stderr)
     if run.returncode != 0:

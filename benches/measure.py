@@ -24,6 +24,15 @@ class MeasureError(Exception):
     pass
 
 
+def signoff_environment():
+    """Run folder, header, netlist, supply and temperature that signoff hands a command bench."""
+    try:
+        return (Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]))
+    except KeyError as error:
+        raise MeasureError(f"{error.args[0]} is not set") from error
+
+
 def read_op(log_text):
     values = {}
     for line in log_text.splitlines():

@@ -297,7 +297,7 @@ def transistor_runs(folder, corner_supply, corner_temperature, header, netlist):
 
     # output currents at the far end of the temperature range, for the resistor's body factor
     far = 70.0 if corner_temperature < 35 else 0.0
-    far_deck = iout.DECK.format(vdd=corner_supply, temp=f"{far:g}", header=header, netlist=netlist, root=ROOT)
+    far_deck = iout.deck(corner_supply, f"{far:g}", header, netlist)
     far_op = measure.read_op(run_ngspice(folder, "far", far_deck))
     reason = measure.started(far_op)
     if reason:
@@ -376,13 +376,9 @@ def run_model(folder, params, points, corner_supply, corner_temperature):
 
 def main():
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        corner_supply = float(os.environ["SIGNOFF_VDD"])
-        corner_temperature = float(os.environ["SIGNOFF_TEMP"])
-    except KeyError as error:
-        print(f"model: {error.args[0]} is not set", file=sys.stderr)
+        folder, header, netlist, corner_supply, corner_temperature = measure.signoff_environment()
+    except MeasureError as error:
+        print(f"model: {error}", file=sys.stderr)
         return 2
     try:
         if round(corner_supply, 2) not in SWEEP_SUPPLIES:

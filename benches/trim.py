@@ -200,13 +200,9 @@ def trim(simulator, sample, corner_vdd, corner_temp):
 
 def main():
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        corner_vdd = float(os.environ["SIGNOFF_VDD"])
-        corner_temp = float(os.environ["SIGNOFF_TEMP"])
-    except KeyError as error:
-        print(f"trim: {error.args[0]} is not set", file=sys.stderr)
+        folder, header, netlist, corner_vdd, corner_temp = measure.signoff_environment()
+    except measure.MeasureError as error:
+        print(f"trim: {error}", file=sys.stderr)
         return 2
     sample = bool(os.environ.get("SIGNOFF_SEED"))
     simulator = Simulator(folder, header, netlist, Path(__file__).resolve().parent.parent)

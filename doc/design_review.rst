@@ -270,3 +270,64 @@ Review of the drawn core, the model and the datasheet
        configurations name that netlist as the vtoi's extraction.
      - iout_low and iout_high on the extracted vtoi; tests/test_vtoi_law.py,
        which also checks that every instance passes law.
+
+Review of the retention variant's plan
+--------------------------------------
+
+The plan for the 1.2 V retention variant was reviewed before any design
+work, with single-device runs on the kit's cards, and fixed as below. The
+figures in the last column are from ``signoff run signoff/retention.toml``
+on the variant's schematics, as the README's variant table gives them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 32 30 24
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix or reason for none
+     - Covered by
+   * - V1
+     - blocker
+     - At ff, 27 C and 1.2 V, where the trim runs, low-Vt OTA inputs put the
+       tail node near VREF_CORE + 0.21 V, below the VGS that an nfet_01v8
+       pass device needs above S. The pass device would carry 0.09 nA, the
+       bias loop would stay at zero and the start-up would wait for S for
+       ever. The V-to-I's and the follower's load diodes fail the same way.
+     - Floors beside the ceilings at every corner, a native pass device
+       narrow and long enough to keep NG above VSS at ff_hot (two 0.42/0.8
+       units in series), wide low-Vt loads, and the fs_cold corner.
+     - rows floor_ng_top, floor_ng_bottom and floor_loads from the floors
+       bench at all five corners: 0.164 V (fs_cold), 0.165 V (ff_hot) and
+       0.165 V (fs_cold) at worst.
+   * - V2
+     - major
+     - With 30 samples trimmed at 27 C to the code nearest 50 nA, the
+       resistor's +11% to 70 C and half a step leave 1.4 to 2.2% for each
+       output's untrimmed mirror error, whose sigma would be about 4% on
+       low-Vt mirrors of the main design's area.
+     - The trim target is 50 nA / 1.03 (48.5 nA at 27 C), and each output's
+       mirror has four 8/20 low-Vt units (640 um2 a branch), 0.95 to 1.13%
+       sigma against I_R in the block bench. Part of the string in n+
+       diffusion later halved the drift that the target centres.
+     - row iout_trimmed_mismatch, every output of 30 samples at tt, each
+       trimmed by its own five-run search: 7.95% worst against 15%.
+   * - V3
+     - major
+     - A five-run binary search never measures the 15 to 16 step nor checks
+       monotonicity.
+     - A 32-code sweep at 27 C at each corner gives the steps and the
+       corner's code; the search serves only the mismatch samples.
+     - rows trim_step and trim_step_min at every corner, the printed
+       monotonic flag, and the fault trim_order, which the trim_step row
+       catches: 0.76 to 1.31 LSB, monotonic at every corner.
+   * - V4
+     - minor
+     - The mirrors' 6.2 times I_R in 31 units came to about 314 nA against a
+       300 nA budget.
+     - A 320 nA budget with fewer units as the lever. The variant has 24
+       mirror units (input 4, outputs 16, tails 3 and the cascode bias 1,
+       whose diode draws a further quarter unit); the 600 nA row is
+       unchanged.
+     - row idd at tt: 297 nA.

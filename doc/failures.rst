@@ -309,3 +309,150 @@ tap, fixed with p-tap strips in the gaps, and LU.3 on the 16 um stack PFETs,
 fixed by drawing them as 8 um fingers with a well rail above the row. The
 crossing places first followed a Python set's order, so two builds could
 differ; they now come from a fixed list.
+
+Retention variant
+-----------------
+
+The notes below come from the 1.2 V variant's first cut, in block benches
+with stand-ins for the rest of the circuit and in ``signoff sim`` on
+signoff/retention.toml. Every figure is from the schematic.
+
+The planned mirror unit had no model
+    The unit was to be a pfet_01v8_lvt of w = 1, l = 50. The kit's
+    continuous models bin that device only up to l = 20.2 um, so ngspice
+    stopped with "could not find a valid modelname". Fix: a unit of w = 8,
+    l = 20 at about 12 nA, whose 640 um2 a branch also gives each output a
+    mismatch sigma of 0.95 to 1.13% against I_R in 30 samples at tt.
+
+The follower's low-Vt pair ran in triode at ff_hot
+    The main follower's pair (eight 20/2.5 a side) as pfet_01v8_lvt had
+    6 mV of VSG at ff_hot, 0.045 V of VSD and a 17 mV offset. Fix: four
+    5/20 a side, the same area at a W/L of 1, which gives 0.19 V of VSG and
+    0.20 V of VSD there.
+
+The core's line sensitivity reached 0.5 %/V at ff_hot
+    The drain conductance of a 4/4 low-Vt M4 let VB, A and the native's VDS
+    follow the rail. Fix: M3 and M4 at 10/10, which gives 0.31 %/V.
+
+A thick-oxide M7 made the core's TC worse
+    M7 built from the pair's own thick-oxide units held A flatter over
+    temperature, but A's rise had been cancelling part of the pair's drift,
+    and the box TC at tt went from 19 to 97 ppm/C. Fix: a plain nfet_01v8
+    M7 of 1/4, which still leaves the native 0.118 V of VDS at fs_cold.
+
+The V-to-I's input pair crowded the NG range at fs_cold
+    A 4/2 low-Vt pair left 0.037 V between its VSG and the pass device's VGS
+    at fs_cold. Fix: a 2/16 pair and a pass device of two 0.42/0.8 natives
+    in series, which leaves 0.16 V at fs_cold and keeps NG 0.18 V above VSS
+    at ff_hot.
+
+The cascode bias drew two mirror units
+    A 1:1 NMOS mirror under the cascode's bias diode pulled a second unit
+    from VDD. Fix: a 4:1 mirror, so the diode draws a quarter unit, and a
+    shorter cascode (l = 0.5) to keep the output mirror's VSD.
+
+The start-up's disable rode the rail at fs_cold
+    With the start-up's PMOS all low-Vt, DIS stayed high through a 100 us
+    ramp at fs_cold and never fell, so the stack never ran and the circuit
+    started only on leakage, 0.6 ms late. Two causes: the low-Vt output
+    mirror on DIS leaked more than the pull-down sinks at 0 C, and the output
+    mirror's drain junctions coupled the ramp onto DIS. Fix: the DIS mirror
+    is plain pfet_01v8, and 0.2 pF from DIS to VSS holds it low during the
+    ramp. DIS now falls before the core starts and rises at 0.7 ms.
+
+The trim sweep read non-monotonic at 0 C
+    At ss_cold the 32-code sweep read steps of 0.57 to 1.43 LSB, and IOUT0
+    alone went backwards by 0.2 LSB at some codes. Cause: IOUT0 was read as
+    the current of a 0 V probe at the end of the power-up that gives the
+    operating point, which still carries the node's charging current at
+    0 C. Fix: every output is read as its load's own drain current, which
+    gives 0.78 to 1.27 LSB at ss_cold. The iout bench reads the loads the same
+    way now; the main design's iout rows did not move (38.0764 and
+    62.1555 nA on the five extracted blocks).
+
+Rejection at 100 Hz at 0 C
+    The stretch row psrr_100hz (65 dB) reads 54.8 dB at fs_cold, 61.6 dB at
+    ss_cold and 62.9 dB at sf_cold. At fs_cold the core pair carries 27 pA,
+    so VREF_CORE's pole sits near 200 Hz, and the rail reaches it mainly
+    through PGC's lag behind VDD, M4's drain onto VB, and A, whose ripple
+    the native passes on through its drain conductance (DIBL at l = 0.8).
+    The follower's input gates add a second path. Attempts, in the psrr
+    bench at the five corners (``signoff sim`` on copies of the cells):
+
+    .. list-table::
+       :header-rows: 1
+
+       * - Change
+         - psrr_100hz, worst
+         - Kept
+       * - every core branch four times wider, at the same current density
+         - 60.5 dB (fs_cold)
+         - no, short of the row
+       * - the same with follower inputs of four 2.5/10 a side
+         - 61.4 dB (fs_cold), sf_cold stays at 62.9 dB
+         - no, short of the row, and the smaller pair gave a 4.8 mV offset in
+           one sample at fs_cold
+       * - two natives in series in each leg, 16, 12 or 8 M1 units a leg
+         - 65.6 dB (fs_cold) with 16 units, but tc 343 ppm/C at tt; 12 units
+           give 64.5 dB and 257 ppm/C, 8 units 62.9 dB and 143 ppm/C
+         - no, the lower native's small VDS moves the pair's temperature law
+       * - the core eight times wider with the smaller follower inputs
+         - 62.3 dB (fs_cold)
+         - no, short of the row
+       * - PGC's bypass 30 um a side instead of 8
+         - 57.6 dB (fs_cold)
+         - no
+
+    Widening the core only moves the frequency where the ripple rises. The
+    floor below it comes from the native's drain conductance (-66.7 dB at DC
+    at fs_cold), so the figure flattens near 62 dB, while a stacked native
+    removes that floor at the cost of the temperature coefficient. Re-centring
+    the stacked pair's TC through M7 or the M1 count was not tried. The row
+    stays open in signoff/pending. One trial with larger filters on A and VB
+    read 61.6 dB from the benches' 4 ms power-up but 52.9 dB after 40 ms,
+    because those nodes charge at tens of picoamps; every trial above was
+    checked with a 40 ms operating point, and the variant's own psrr, tc,
+    floors and line benches give the same figures after 40 ms as after 4 ms
+    at fs_cold and ss_cold (psrr_100hz 55.0 against 54.8 dB at fs_cold).
+
+Trimmed output error over temperature
+    With the whole string in res_xhigh_po, the trimmed output moved by
+    about -7% from 27 to 0 C and +12% to 70 C, the resistor's own law, so
+    the stretch row iout_trimmed_stretch (10%) read 10.5% at ss_cold and
+    could not go below about 9.9% plus half a step. Part of the string was
+    moved into a resistor with a positive coefficient. The kit's resistors
+    were first measured at 0, 27 and 70 C at tt to see which coefficients
+    ngspice applies: res_generic_nd (+1.4e-3 per C), the n-well card and
+    res_high_po follow temperature, res_generic_pd does not, and
+    res_iso_pw carried no current in the circuit. Attempts, in the trim
+    bench at the five corners (``signoff sim`` and ``signoff run`` on copies
+    of the cells):
+
+    .. list-table::
+       :header-rows: 1
+
+       * - Change
+         - Trimmed error, worst
+         - Kept
+       * - 25 of the 48 fixed units as n-well, next to S
+         - 6.98% (ff_hot)
+         - no, the kit has no n-well resistor subcircuit and Magic's deck
+           extracts none, so it could not be drawn and checked
+       * - 25 units as n+ diffusion (w = 0.15), next to S
+         - 6.75% (ss_cold)
+         - no, the diffusion's 0.7 pF of junction at S cut the worst
+           rejection to 20.4 dB at ss_cold and 33.9 dB at fs_cold
+       * - the same diffusion just above the trim segments
+         - 6.75% (ss_cold)
+         - no, the 32-code sweep at tt lost its operating point at code 2
+           (Newton diverged, and the transient fallback overflowed in the
+           poly resistor's body expression); the cause was not found
+       * - the same diffusion in the middle of the fixed part
+         - 6.75% (ss_cold), 7.95% over the 30 samples at tt
+         - yes; the worst rejection falls from 40.9 to 38.7 dB and the V-to-I's
+           phase margin from 78 to 73 deg
+
+    The diffusion's width moves its resistance by -21% at ss and +37% at ff,
+    which the trim takes up. Its card has no mismatch term, so the samples
+    leave out the diffusion's own mismatch; the trim corrects its value at
+    27 C, and only its coefficient's spread remains.

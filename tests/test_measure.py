@@ -502,3 +502,10 @@ def test_code_change_at_power_up_has_no_before():
 def test_code_change_needs_a_settled_end():
     with pytest.raises(measure.MeasureError):
         measure.code_change(*carry_trace(), 7.9e-3)
+
+
+@pytest.mark.parametrize("variant, top", [("main", "majolica_bias\n"), ("retention", "majolica_bias_ret\n")])
+def test_iout_deck_names_each_top(variant, top):
+    text = iout.deck(1.8, 70, "HEADER", "NETLIST", variant)
+    assert text.splitlines()[1] == ".include HEADER" and ".param tj=70" in text
+    assert top in text and ("trim_pins.inc" in text) == (variant == "retention")

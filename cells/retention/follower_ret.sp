@@ -3,7 +3,7 @@
 
 * mirror unit on pb, shared with the distribution mirror
 .param unit_w=8 unit_l=20
-* l = 20 is the longest pfet_01v8_lvt the kit's continuous models bin at w = 1, so l = 50 finds no model
+* l = 20 is the longest pfet_01v8_lvt that the kit's continuous models bin
 
 * tail, 2 units, about 24 nA
 xtail_0 common PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w={unit_w} l={unit_l} ad={0.29*unit_w} as={0.29*unit_w} pd={2*unit_w+0.58} ps={2*unit_w+0.58}

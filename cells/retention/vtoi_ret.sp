@@ -19,15 +19,25 @@ xmldb NG da VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 
 xmpass_0 ID NG pm VSS sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.8 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmpass_1 pm NG S VSS sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.8 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* fixed part, 48 units in six segments
+* fixed part, 48 units, 23 in xhigh poly and 25 in n+ diffusion
 * ngspice ignores the card's tc1 and tc2 on the behavioural body resistor, so every length
 * is scaled by law, the card's body factor at the junction temperature
 xr_0 S r1 VSS sky130_fd_pr__res_xhigh_po w=0.35 l={8*lunit*law}
-xr_1 r1 r2 VSS sky130_fd_pr__res_xhigh_po w=0.35 l={8*lunit*law}
-xr_2 r2 r3 VSS sky130_fd_pr__res_xhigh_po w=0.35 l={8*lunit*law}
-xr_3 r3 r4 VSS sky130_fd_pr__res_xhigh_po w=0.35 l={8*lunit*law}
-xr_4 r4 r5 VSS sky130_fd_pr__res_xhigh_po w=0.35 l={8*lunit*law}
-xr_5 r5 t16 VSS sky130_fd_pr__res_xhigh_po w=0.35 l={8*lunit*law}
+xr_1 r1 r2 VSS sky130_fd_pr__res_xhigh_po w=0.35 l={4*lunit*law}
+
+* n+ diffusion in the middle of the fixed part
+* its tc of +1.4e-3/C, which ngspice does apply, cancels about 40% of the poly's, so the trimmed
+* output moves half as much over 0 to 70 C
+* keep it away from s, where its 0.7 pF of junction cut the psrr to 20 dB near 2 kHz at ss_cold,
+* and away from t16, where the 32-code sweep at tt lost its operating point at code 2
+* at w=0.15 the active cd moves it by -21% at ss and +37% at ff, which the trim takes up
+xrd_0 r2 d1 VSS sky130_fd_pr__res_generic_nd w=0.15 l=638
+xrd_1 d1 d2 VSS sky130_fd_pr__res_generic_nd w=0.15 l=638
+xrd_2 d2 d3 VSS sky130_fd_pr__res_generic_nd w=0.15 l=638
+xrd_3 d3 r3 VSS sky130_fd_pr__res_generic_nd w=0.15 l=638
+
+xr_2 r3 r4 VSS sky130_fd_pr__res_xhigh_po w=0.35 l={8*lunit*law}
+xr_3 r4 t16 VSS sky130_fd_pr__res_xhigh_po w=0.35 l={3*lunit*law}
 
 * trim, binary segments of identical units
 * they sit at the bottom of the string for gate drive, smallest lowest, so no switch source rises above 15 units

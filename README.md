@@ -5,7 +5,8 @@ distribution for the always-on domain of an edge-AI accelerator on SKY130. It
 runs from the 1.8 V logic rail (1.62 to 1.98 V, 0 to 70 C junction, no trim),
 delivers a buffered reference VREF of about 0.224 V and four 50 nA bias
 currents, and keeps the rail's ripple out of VREF by at least 34 dB from
-10 Hz to 10 MHz.
+10 Hz to 10 MHz. A trimmed variant for 1.2 V retention rails is described
+under [Retention variant](#retention-variant).
 
 The reference core is the self-current-biased variant of the two-transistor
 subthreshold reference described in "Low-Power MOSFET-Only Subthreshold
@@ -153,6 +154,112 @@ equations (row model_bench).
 
 What is still open is listed in signoff/pending, which CI prints.
 
+## Retention variant
+
+majolica_bias_ret runs the same reference and four 50 nA outputs from a
+retention rail of 1.08 to 1.32 V at 0 to 70 C junction, with the output
+current trimmed once at test by a static five-bit code. It keeps the main
+design's loops, start-up scheme and rejection rules. Its blocks are in
+cells/retention/, one a file with the suffix _ret, and every one is a new
+cell: at 1.08 V and 0 C a pfet_01v8 at nanoamps needs most of the rail, so
+every PMOS that shares a stack is a pfet_01v8_lvt and the OTA tails lose
+their cascodes, and the low-Vt inputs then need a native pass device and
+wide low-Vt loads below them. The main design's cells and rows are
+unchanged.
+
+| Pin | Type | Description |
+|---|---|---|
+| VDD, VSS | supply | retention rail, 1.08 to 1.32 V |
+| VREF | analog output | buffered reference, about 0.224 V, 1 pF load |
+| IOUT0 to IOUT3 | current outputs | 50 nA each after trim, into a load between 0.2 and 0.8 V |
+| TRIM4 to TRIM0 | static inputs | trim code, binary, TRIM4 the most significant bit, 16 is mid-scale |
+
+The V-to-I's string has binary segments of 1, 2, 4, 8 and 16 units of
+res_xhigh_po, each shorted by an nfet_01v8 whose gate is its TRIM pin, so a
+high pin raises the current. A unit is 1.6% of the string at mid-scale, and
+the code moves the output from -20% to +31% of its mid-scale value. The
+poly keeps the card's temperature law through the parameter law, as in the
+main design. 25 of the string's 79 units are n+ diffusion in the middle of
+its fixed part, whose positive coefficient ngspice applies, and which cuts
+the output's drift from 0 to 70 C by about 40%. The code is trimmed at 27 C
+to the code nearest 48.54 nA (50 nA / 1.03), which centres the remaining
+drift on 50 nA.
+
+The IP holds no register and no logic. TRIM must be driven before the rail
+comes up, at VDD or VSS levels, and held. A pin left undriven has no level
+of its own. `make trim_records` powers the variant up with every pin held
+only by 1 Gohm to VSS, as a pad's leakage would hold it: the pins stay below
+4 mV, so the code reads 0, the low end of the range. It also changes the
+code from 15 to 16 while running (the major carry), which moves the outputs
+by one step. The records below come from `make trim_records`; code 16 is
+read at the end of the carry run, at the corner's own supply and
+temperature.
+
+| Corner | Undriven pins, IOUT | Against code 16 | Settled within 1%, from the ramp's start | Code 15 to 16, IOUT moves | Settled within 1% |
+|---|---|---|---|---|---|
+| tt | 38.0 nA | -20.2 % | 0.45 ms | +1.66 % | 4 us |
+| ss_cold | 33.5 nA | -22.5 % | 1.57 ms | +1.90 % | 11 us |
+| sf_cold | 32.1 nA | -21.2 % | 0.60 ms | +1.75 % | 12 us |
+| fs_cold | 31.9 nA | -21.1 % | 1.82 ms | +2.13 % | 20 us |
+| ff_hot | 41.7 nA | -16.3 % | 0.16 ms | +1.29 % | 1 us |
+
+### Results
+
+Every figure comes from `signoff run -j 6 signoff/retention.toml`, on the
+variant's schematics (no block of it is drawn yet), at the variant's five
+corners: tt (1.2 V, 27 C), ss_cold, sf_cold and fs_cold (1.08 V, 0 C,
+passives high; fs pairs the fastest pfet_01v8_lvt with a slow nfet_01v8)
+and ff_hot (1.32 V, 70 C, passives low). Every bench but trim runs at
+mid-scale, code 16; trim finds each corner's code. The limits are the
+project's own and are not locked.
+
+| Row | Limit | tt | Worst of the five corners |
+|---|---|---|---|
+| function_tt, output error at the found code | at most 10 % | 3.31 % | 3.31 % (tt) |
+| function | at most 40 % | 3.31 % | 6.75 % (ss_cold) |
+| startup, VREF within 1% after a 100 us ramp | at most 2 ms | 0.49 ms | 1.81 ms (fs_cold) |
+| idd, supply current, outputs loaded | at most 600 nA | 297 nA | 297 nA (tt) |
+| tc, VREF box TC 0 to 70 C | at most 200 ppm/C | 43.4 ppm/C | 160 ppm/C (sf_cold) |
+| line, 1.08 to 1.32 V | at most 0.5 %/V | 0.210 %/V | 0.313 %/V (ff_hot) |
+| psrr, worst 10 Hz to 10 MHz | at least 34 dB | 40.7 dB | 38.7 dB (ss_cold) |
+| psrr_100hz (stretch) | at least 65 dB | 66.6 dB | 54.8 dB (fs_cold), missed |
+| vref_sigma, 30 samples at tt | at most 0.03 | 0.0074 | 0.0074 (tt) |
+| iout_untrimmed, code 16, 1.08 and 1.32 V, 0 and 70 C | 30 to 70 nA | 46.1 to 50.1 nA | 40.4 nA (fs_cold, 0 C, 1.08 V) to 50.1 nA (tt, 70 C, 1.32 V) |
+| iout_trimmed, worst output error at the found code, 1.08 and 1.32 V, 0 and 70 C | at most 15 % | 6.36 % | 6.75 % (ss_cold) |
+| iout_trimmed_stretch | at most 10 % | 6.36 % | 6.75 % (ss_cold) |
+| iout_trimmed_mismatch, every output of 30 samples at tt, each trimmed on its own | at most 15 % | tt only | 7.95 % (tt) |
+| trim_step, largest step of the 32-code sweep | at most 1.5 LSB | 1.27 LSB | 1.31 LSB (ss_cold) |
+| trim_step_min, smallest step | at least 0.5 LSB | 0.78 LSB | 0.76 LSB (ss_cold) |
+| headroom, lowest supply within 1% of the 1.2 V values | at most 1.0 V | cold corners only | 0.89 V (sf_cold) |
+| pm_follower | at least 50 deg | 79.2 deg | 68.3 deg (ss_cold) |
+| pm_vtoi | at least 50 deg | 72.6 deg | 72.6 deg (tt) |
+| floor_ng_top, input VSG less pass VGS | at least 0.1 V | 0.381 V | 0.164 V (fs_cold) |
+| floor_ng_bottom, NG above VSS | at least 0.1 V | 0.269 V | 0.165 V (ff_hot) |
+| floor_loads, VREF_CORE + input VSG less load VGS | at least 0.1 V | 0.308 V | 0.165 V (fs_cold) |
+| ramp_slow_settle, 10 ms ramp to 1.08 V | at most 0.5 ms | 0 ms | 0 ms |
+| ramp_slow_release | at least 0.5 | 0.981 | 0.938 (ff_hot) |
+| ramp_pause_settle, paused 3 ms at 0.4 to 1.0 V | at most 0.5 ms | 0 ms | 0 ms |
+| ramp_pause_release | at least 0.5 | 0.981 | 0.896 (sf_cold) |
+
+A trim step is the change of the output current between adjacent codes,
+relative to the lower code's current, over the mean relative step of the
+32-code sweep. Because the trim shorts series segments, the current's steps
+grow with the code, so steps in absolute current would read 0.6 to 1.6 of
+their mean. The found codes are 17 at tt, 20 at ss_cold, 24 at sf_cold, 25
+at fs_cold and 16 at ff_hot; the 30 samples at tt land on codes 15 to 19.
+The 100 us ramp is held, as in the main design, to 2 ms from the start of
+the ramp; the slow and paused ramps to 0.5 ms after the ramp ends. `make
+headroom_ret` gives the lowest supply as 0.80 V at ss_cold, 0.89 V at
+sf_cold and 0.76 V at fs_cold, from the same bench as the headroom row.
+
+The stretch row psrr_100hz is missed at the three cold corners, where the
+core pair carries tens of picoamps and its nodes' poles fall near 100 Hz.
+It is listed in signoff/pending, and "Design failures" in doc/failures.rst
+gives the three attempts. The planted fault trim_order, a patch that wires
+TRIM0 to the 16-unit switch and TRIM4 to the 1-unit switch, is caught by the
+row trim_step. The variant's layout, model and datasheet section are not
+built yet.
+
 ## Use
 
 | Command | What it does |
@@ -166,6 +273,8 @@ What is still open is listed in signoff/pending, which CI prints.
 | `make curves` | reruns the datasheet's benches and redraws its curves in doc/ |
 | `make ramps`, `make stalled`, `make brownout` | power-up records at the four locked corners |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges |
+| `make headroom_ret` | the retention variant's lowest supply holding VREF and every IOUT within 1% of their 1.2 V values, at ss_cold, sf_cold and fs_cold |
+| `make trim_records` | the retention variant powered up with undriven trim pins, and its code changed from 15 to 16 while running, at its five corners |
 
 The project needs the `signoff` command, the project's sign-off tool, which is
 installed on the build machines. Its last line is the verdict, and only
@@ -182,11 +291,11 @@ layouts it needs.
 
 | Folder | Contents |
 |---|---|
-| cells/ | one hand-written SPICE subcircuit a block, and the top |
+| cells/ | one hand-written SPICE subcircuit a block, and the top, with the retention variant's in cells/retention/ |
 | layout/ | the klayout.db script of each block, the module of the kit's layers and drawing primitives that they share, and the V-to-I's resistor-law script |
 | model/ | the real-number model, its testbench and the probe that the model bench drives |
-| benches/ | ngspice decks, the iout, model and noise scripts, and measure.py, which turns each deck's output into figures |
-| signoff/ | the configurations, the locked limits and the pending list, with the crossings' configuration in signoff/crossings/ and the noise estimate's in signoff/noise/ (both outside CI), and the V-to-I's extraction-only configuration in signoff/law/ |
+| benches/ | ngspice decks (the retention variant's with the suffix _ret), the iout, trim, model and noise scripts, and measure.py, which turns each deck's output into figures |
+| signoff/ | the configurations, the locked limits and the pending list, with the crossings' configuration in signoff/crossings/ and the noise estimate's in signoff/noise/ (both outside CI), the V-to-I's extraction-only configuration in signoff/law/, and the retention variant's corners in signoff/retention/ |
 | tests/ | tests of the measurements, of the resistor's temperature factor and of its law on the extraction, with tests/cases/ for inputs written here and tests/faults/ for planted faults |
 | doc/ | the datasheet with its curves and their script, the design review table, the design failure notes, the power-up and crossing records, and the layout pictures with their script |
 
