@@ -403,8 +403,10 @@ def floors(op):
         "ng_bottom_v": op["s"] + pass_vgs,
         "vtoi_load_v": op["vref_core"] + input_vsg - op["vtoi_da"],
         "follower_load_v": op["follower_common"] - op["follower_mirror"],
-        "vtoi_input_vsd_v": min(op["vtoi_cs"] - op["vtoi_da"], op["vtoi_cs"] - op["ng"]),
-        "follower_input_vsd_v": min(op["follower_common"] - op["follower_mirror"], op["follower_common"] - op["vref"]),
+        "vtoi_input_vsd_v": op["vtoi_cs"] - op["vtoi_da"],
+        "vtoi_feedback_vsd_v": op["vtoi_cs"] - op["ng"],
+        "follower_input_vsd_v": op["follower_common"] - op["follower_mirror"],
+        "follower_feedback_vsd_v": op["follower_common"] - op["vref"],
     }
 
 

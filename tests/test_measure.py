@@ -437,6 +437,8 @@ def test_floors_known_answer():
     assert values["vtoi_load_v"] == pytest.approx(0.220)
     assert values["follower_load_v"] == pytest.approx(0.150)
     assert values["vtoi_input_vsd_v"] == pytest.approx(0.220)
+    assert values["vtoi_feedback_vsd_v"] == pytest.approx(0.270)
+    assert values["follower_feedback_vsd_v"] == pytest.approx(0.3719)
 
 
 @pytest.mark.parametrize("vtoi_da, follower_mirror, lowest", [(0.55, 0.45, 0.07), (0.40, 0.53, 0.07)])

@@ -237,7 +237,7 @@ project's own and are not locked.
 | floor_ng_bottom, NG above VSS | at least 0.1 V | 0.269 V | 0.165 V (ff_hot) |
 | floor_loads, VREF_CORE + input VSG less load VGS | at least 0.1 V | 0.308 V | 0.165 V (fs_cold) |
 | ramp_slow_settle, 10 ms ramp to 1.08 V | at most 0.5 ms | 0 ms | 0 ms |
-| ramp_slow_release | at least 0.5 | 0.981 | 0.938 (ff_hot) |
+| ramp_slow_release, and 30 samples at tt | at least 0.5 | 0.981, samples 0.978 to 0.982 | 0.938 (ff_hot) |
 | ramp_pause_settle, paused 3 ms at 0.4 to 1.0 V | at most 0.5 ms | 0 ms | 0 ms |
 | ramp_pause_release | at least 0.5 | 0.981 | 0.896 (sf_cold) |
 
