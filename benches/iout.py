@@ -6,7 +6,6 @@ hands over every block, as extracted where one is drawn, and only the top
 level is read from its schematic.
 """
 
-import os
 import subprocess
 import sys
 from pathlib import Path
@@ -73,12 +72,11 @@ def main(argv):
         print("usage: iout.py [" + "|".join(TOPS) + "]", file=sys.stderr)
         return 2
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        text = deck(os.environ["SIGNOFF_VDD"], os.environ["SIGNOFF_TEMP"], os.environ["SIGNOFF_HEADER"],
-                    os.environ["SIGNOFF_NETLIST"], variant)
-    except KeyError as error:
-        print(f"iout: {error.args[0]} is not set", file=sys.stderr)
+        folder, header, netlist, vdd, temp = measure.signoff_environment()
+    except measure.MeasureError as error:
+        print(f"iout: {error}", file=sys.stderr)
         return 2
+    text = deck(f"{vdd:g}", f"{temp:g}", header, netlist, variant)
     (folder / "iout.sp").write_text(text)
     run = subprocess.run(["ngspice", "-b", "iout.sp"], cwd=folder, capture_output=True, text=True)
     (folder / "iout.log").write_text(run.stdout + run.stderr)

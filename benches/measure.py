@@ -76,6 +76,11 @@ def started(op):
         current = abs(op[f"iout{k}"])
         if abs(current / IOUT_NOMINAL - 1) > IOUT_WINDOW:
             return f"iout{k} = {current * 1e9:.2f} nA is outside 50 nA +-40%"
+    return not_following(op)
+
+
+def not_following(op):
+    """Reason VREF does not follow VREF_CORE, or None when it does."""
     if op["vref_core"] <= 0 or abs(op["vref"] / op["vref_core"] - 1) > VREF_WINDOW:
         return f"vref = {op['vref']:.4f} V is not within 2% of vref_core = {op['vref_core']:.4f} V"
     return None
@@ -398,14 +403,17 @@ def floors(op):
         raise MeasureError("operating point lacks " + ", ".join(missing))
     input_vsg = op["vtoi_cs"] - op["vref_core"]
     pass_vgs = op["ng"] - op["s"]
+    # a load floor, vref_core + vsg(input) - vgs(load diode), is the diode side's vsd itself
+    vtoi_input_vsd = op["vtoi_cs"] - op["vtoi_da"]
+    follower_input_vsd = op["follower_common"] - op["follower_mirror"]
     return {
         "ng_top_v": input_vsg - pass_vgs,
         "ng_bottom_v": op["s"] + pass_vgs,
-        "vtoi_load_v": op["vref_core"] + input_vsg - op["vtoi_da"],
-        "follower_load_v": op["follower_common"] - op["follower_mirror"],
-        "vtoi_input_vsd_v": op["vtoi_cs"] - op["vtoi_da"],
+        "vtoi_load_v": vtoi_input_vsd,
+        "follower_load_v": follower_input_vsd,
+        "vtoi_input_vsd_v": vtoi_input_vsd,
         "vtoi_feedback_vsd_v": op["vtoi_cs"] - op["ng"],
-        "follower_input_vsd_v": op["follower_common"] - op["follower_mirror"],
+        "follower_input_vsd_v": follower_input_vsd,
         "follower_feedback_vsd_v": op["follower_common"] - op["vref"],
     }
 

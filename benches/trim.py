@@ -85,16 +85,22 @@ def deck(codes, vdd, temp, header, netlist, root):
                        netlist=netlist, root=root, pins=pins(codes[0], vdd), steps=steps)
 
 
-def outputs(op, code):
-    """The four output currents of one code's run, in amperes, after checking that the circuit runs."""
-    names = [f"iout{k}_c{code}" for k in range(4)] + [f"vref_core_c{code}", f"vref_c{code}"]
-    missing = [name for name in names if name not in op]
+def at_code(op, code):
+    """One code's operating point under the names that the shared measurements read."""
+    names = ["vref_core", "vref"] + [f"iout{k}" for k in range(4)]
+    missing = [f"{name}_c{code}" for name in names if f"{name}_c{code}" not in op]
     if missing:
         raise measure.MeasureError("run lacks " + ", ".join(missing))
-    currents = [abs(op[f"iout{k}_c{code}"]) for k in range(4)]
-    core, vref = op[f"vref_core_c{code}"], op[f"vref_c{code}"]
-    if core <= 0 or abs(vref / core - 1) > measure.VREF_WINDOW:
-        raise measure.MeasureError(f"code {code}: vref = {vref:.4f} V is not within 2% of vref_core = {core:.4f} V")
+    return {name: op[f"{name}_c{code}"] for name in names}
+
+
+def outputs(op, code):
+    """The four output currents of one code's run, in amperes, after checking that the circuit runs."""
+    point = at_code(op, code)
+    reason = measure.not_following(point)
+    if reason:
+        raise measure.MeasureError(f"code {code}: {reason}")
+    currents = [abs(point[f"iout{k}"]) for k in range(4)]
     if min(currents) < LIVE_FLOOR:
         raise measure.MeasureError(f"code {code}: an output carries {min(currents) * 1e9:.3g} nA, the loop has not started")
     return currents
@@ -191,10 +197,8 @@ def trim(simulator, sample, corner_vdd, corner_temp):
         lines.append(f"iout_max_{tag}_na = {max(currents) * 1e9:.6g}")
 
     op = simulator.run([code], corner_vdd, corner_temp)
-    currents = outputs(op, code)
-    errors = [abs(current / measure.IOUT_NOMINAL - 1) for current in currents]
-    errors.append(abs(op[f"vref_c{code}"] / op[f"vref_core_c{code}"] - 1))
-    lines.append(f"error_pct = {max(errors) * 100:.6g}")
+    outputs(op, code)
+    lines.append(f"error_pct = {measure.error_pct(at_code(op, code)):.6g}")
     return lines
 
 
