@@ -94,6 +94,7 @@ low). The typical column is the extracted run.
 | pm_vtoi | at least 50 deg | 77.8 deg | 77.6 deg (tt) | 77.8 deg (tt) |
 | ramp_slow_settle, VREF within 1% after a 10 ms ramp to 1.62 V ends | at most 0.5 ms | 0 ms | 0 ms | 0 ms |
 | ramp_slow_release, lower of VREF_CORE and S at release over final, 30 samples at tt | at least 0.5 | 0.803 | 0.778 (tt) | 0.803 (tt) |
+| ramp_slow_release_corners, the same at the four corners, nominal draw | at least 0.5 | 0.820 | not run | 0.666 (ff_hot) |
 | startup_mismatch, the startup row in 30 samples at ss_cold | at most 2 ms | ss_cold only | 1.48 ms (ss_cold) | 1.69 ms (ss_cold) |
 | ramp_pause_settle, the same ramp paused 3 ms at 0.6 to 1.5 V | at most 0.5 ms | 0 ms | 0 ms | 0 ms |
 | ramp_pause_release | at least 0.5 | 0.815 | 0.658 (ff_hot) | 0.668 (ff_hot) |
@@ -101,6 +102,11 @@ low). The typical column is the extracted run.
 | model_bench, failures in the model's testbench | none | 0 | model only | 0 (one run) |
 
 The iout_high row's typical figure is the highest of its 0 and 70 C points.
+The row ramp_slow_release_corners was added after that run, because the
+row ramp_slow_release with samples runs at tt alone; its figures come from
+`signoff sim -j 4 signoff/majolica.toml ramp --samples 0 --at vdd=1.62 --at
+tramp=10m` on the five extracted blocks, and it was not run on the
+schematics.
 Against the two-block figures that this table replaces (ref_core and follower
 extracted, the other blocks schematics), the worst supply rejection fell from
 49.1 to 42.2 dB, most of it (4.8 dB at tt on the schematic) from the start-up's
@@ -191,9 +197,9 @@ of its own. `make trim_records` powers the variant up with every pin held
 only by 1 Gohm to VSS, as a pad's leakage would hold it: the pins stay below
 4 mV, so the code reads 0, the low end of the range. It also changes the
 code from 15 to 16 while running (the major carry), which moves the outputs
-by one step. The records below come from `make trim_records`; code 16 is
-read at the end of the carry run, at the corner's own supply and
-temperature.
+by one step. The records below come from `make trim_records` on the
+variant's schematics; code 16 is read at the end of the carry run, at the
+corner's own supply and temperature.
 
 | Corner | Undriven pins, IOUT | Against code 16 | Settled within 1%, from the ramp's start | Code 15 to 16, IOUT moves | Settled within 1% |
 |---|---|---|---|---|---|
@@ -237,7 +243,8 @@ project's own and are not locked.
 | floor_ng_bottom, NG above VSS | at least 0.1 V | 0.269 V | 0.165 V (ff_hot) |
 | floor_loads, VREF_CORE + input VSG less load VGS | at least 0.1 V | 0.308 V | 0.165 V (fs_cold) |
 | ramp_slow_settle, 10 ms ramp to 1.08 V | at most 0.5 ms | 0 ms | 0 ms |
-| ramp_slow_release, and 30 samples at tt | at least 0.5 | 0.981, samples 0.978 to 0.982 | 0.938 (ff_hot) |
+| ramp_slow_release, 30 samples at tt | at least 0.5 | 0.978 to 0.982 | 0.978 (tt) |
+| ramp_slow_release_corners, the same at the five corners, nominal draw | at least 0.5 | 0.981 | 0.938 (ff_hot) |
 | ramp_pause_settle, paused 3 ms at 0.4 to 1.0 V | at most 0.5 ms | 0 ms | 0 ms |
 | ramp_pause_release | at least 0.5 | 0.981 | 0.896 (sf_cold) |
 
@@ -250,7 +257,8 @@ at fs_cold and 16 at ff_hot; the 30 samples at tt land on codes 15 to 19.
 The 100 us ramp is held, as in the main design, to 2 ms from the start of
 the ramp; the slow and paused ramps to 0.5 ms after the ramp ends. `make
 headroom_ret` gives the lowest supply as 0.80 V at ss_cold, 0.89 V at
-sf_cold and 0.76 V at fs_cold, from the same bench as the headroom row.
+sf_cold and 0.76 V at fs_cold on the schematics, from the same bench as the
+headroom row.
 
 The stretch row psrr_100hz is missed at the three cold corners, where the
 core pair carries tens of picoamps and its nodes' poles fall near 100 Hz.
