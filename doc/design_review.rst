@@ -309,7 +309,8 @@ on the variant's schematics, as the README's variant table gives them.
        low-Vt mirrors of the main design's area.
      - The trim target is 50 nA / 1.03 (48.5 nA at 27 C), and each output's
        mirror has four 8/20 low-Vt units (640 um2 a branch), 0.95 to 1.13%
-       sigma against I_R in the block bench. Part of the string in n+
+       sigma against I_R in a block bench with an ideal VREF_CORE (30
+       samples at tt, schematic, not kept). Part of the string in n+
        diffusion later halved the drift that the target centres.
      - row iout_trimmed_mismatch, every output of 30 samples at tt, each
        trimmed by its own five-run search: 7.95% worst against 15%.

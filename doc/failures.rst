@@ -322,7 +322,8 @@ The planned mirror unit had no model
     continuous models bin that device only up to l = 20.2 um, so ngspice
     stopped with "could not find a valid modelname". Fix: a unit of w = 8,
     l = 20 at about 12 nA, whose 640 um2 a branch also gives each output a
-    mismatch sigma of 0.95 to 1.13% against I_R in 30 samples at tt.
+    mismatch sigma of 0.95 to 1.13% against I_R in 30 samples at tt (a block
+    bench of the V-to-I and mirror with an ideal VREF_CORE, not kept).
 
 The follower's low-Vt pair ran in triode at ff_hot
     The main follower's pair (eight 20/2.5 a side) as pfet_01v8_lvt had
@@ -368,7 +369,8 @@ The trim sweep read non-monotonic at 0 C
     0 C. Fix: every output is read as its load's own drain current, which
     gives 0.78 to 1.27 LSB at ss_cold. The iout bench reads the loads the same
     way now; the main design's iout rows did not move (38.0764 and
-    62.1555 nA on the five extracted blocks).
+    62.1555 nA in ``signoff sim signoff/majolica.toml iout`` on the five
+    extracted blocks).
 
 Rejection at 100 Hz at 0 C
     The stretch row psrr_100hz (65 dB) reads 54.8 dB at fs_cold, 61.6 dB at
