@@ -1,11 +1,10 @@
-majolica-bias iout0 held from 0.2 to 1.4 V
-.include $ROOT/cells/majolica_bias.sp
+* majolica-bias iout0 held from 0.2 to 1.4 V
 .include $ROOT/benches/loads.inc
 
 vrail rail 0 {vdd}
 rrail rail rail_l 10
 lrail rail_l vdd 1n
-xdut vdd 0 vref iout0 iout1 iout2 iout3 majolica_bias
+xdut vdd 0 vref iout0 iout1 iout2 iout3 majolica_bias law={1 + (-1.47e-3 - 5e-7*sw_sky130_fd_pr__res_xhigh_po_rs)*(tj - 25) + 2.7e-6*(tj - 25)**2}
 * iout0 held by the bench, sunk into 0 V
 vout0 iout0 0 0.2
 

@@ -1,11 +1,10 @@
 majolica-bias vref from 1.62 to 1.98 V
-.include $ROOT/cells/majolica_bias.sp
 .include $ROOT/benches/loads.inc
 
 vrail rail 0 {vdd}
 rrail rail rail_l 10
 lrail rail_l vdd 1n
-xdut vdd 0 vref iout0 iout1 iout2 iout3 majolica_bias
+xdut vdd 0 vref iout0 iout1 iout2 iout3 majolica_bias law={1 + (-1.47e-3 - 5e-7*sw_sky130_fd_pr__res_xhigh_po_rs)*(tj - 25) + 2.7e-6*(tj - 25)**2}
 vout0 iout0 iout0_d 0
 xload0 iout0_d iout0_d 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 

@@ -1,16 +1,13 @@
-majolica-bias follower loop gain, broken at fb
+* majolica-bias follower loop gain, broken at fb
 .include $ROOT/benches/loads.inc
 
 vrail rail 0 {vdd}
 rrail rail rail_l 10
 lrail rail_l vdd 1n
 
-* the top's blocks, with the follower's fb wire opened for injection
-xcore vdd 0 vref_core pgc vb ref_core
-xstart vdd 0 vref_core pgc vb pb s startup
-xfol vdd 0 vref_core vref fb pb pc follower
-xvi vdd 0 vref_core s s ng pb pb pc vtoi law={1 + (-1.47e-3 - 5e-7*sw_sky130_fd_pr__res_xhigh_po_rs)*(tj - 25) + 2.7e-6*(tj - 25)**2}
-xmir vdd 0 pb pb pc iout0 iout1 iout2 iout3 dist_mirror
+* the top with the follower's fb tie opened for injection; the v-to-i's stays closed
+* the s pin's node keeps the closed top's inner name, where loads.inc's wire estimate finds it
+xdut vdd 0 vref fb xdut.s xdut.s iout0 iout1 iout2 iout3 majolica_bias_open law={1 + (-1.47e-3 - 5e-7*sw_sky130_fd_pr__res_xhigh_po_rs)*(tj - 25) + 2.7e-6*(tj - 25)**2}
 vout0 iout0 iout0_d 0
 xload0 iout0_d iout0_d 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -23,9 +20,9 @@ iinj 0 vref dc 0 ac 0
 * operating point from a power-up of the whole circuit, so only a working start-up gives one
 optran 0 0 0 10u 4m 0
 op
-echo op_vref_core = $&v(vref_core)
+echo op_vref_core = $&v(xdut.vref_core)
 echo op_vref = $&v(vref)
-echo op_s = $&v(s)
+echo op_s = $&v(xdut.s)
 echo op_iout0 = $&i(vout0)
 echo op_iout1 = $&@m.xload1.msky130_fd_pr__nfet_01v8[id]
 echo op_iout2 = $&@m.xload2.msky130_fd_pr__nfet_01v8[id]

@@ -1,5 +1,4 @@
 majolica-bias power-up at any ramp rate, with an optional pause below the operating range
-.include $ROOT/cells/majolica_bias.sp
 .include $ROOT/benches/loads.inc
 
 * tramp is the time a steady ramp takes from 0 to vdd; a pause of tpause holds it at vpause
@@ -11,7 +10,7 @@ vrail rail 0 pwl(0 0 {tup} {vpause} {tup + tpause + 1n} {vpause} {tend} {vdd})
 rrail rail rail_l 10
 lrail rail_l vdd 1n
 
-xdut vdd 0 vref iout0 iout1 iout2 iout3 majolica_bias
+xdut vdd 0 vref iout0 iout1 iout2 iout3 majolica_bias law={1 + (-1.47e-3 - 5e-7*sw_sky130_fd_pr__res_xhigh_po_rs)*(tj - 25) + 2.7e-6*(tj - 25)**2}
 vout0 iout0 iout0_d 0
 xload0 iout0_d iout0_d 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .tran 2u {tend + 3m} 0 {min(tramp/200, 20u)}

@@ -1,19 +1,15 @@
-majolica-bias power-up at 100 us ramp
-.include $ROOT/cells/majolica_bias.sp
+* majolica-bias power-up at 100 us ramp
+.include $ROOT/benches/loads.inc
 
 * rail through its source impedance
 vrail rail 0 pwl(0 0 100u {vdd})
 rrail rail rail_l 10
 lrail rail_l vdd 1n
 
-xdut vdd 0 vref iout0 iout1 iout2 iout3 majolica_bias
+xdut vdd 0 vref iout0 iout1 iout2 iout3 majolica_bias law={1 + (-1.47e-3 - 5e-7*sw_sky130_fd_pr__res_xhigh_po_rs)*(tj - 25) + 2.7e-6*(tj - 25)**2}
 
-* loads: next stages' bias diodes and the vref pin
+* iout0's bias diode; loads.inc holds the others and the vref pin's
 xload0 iout0 iout0 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xload1 iout1 iout1 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xload2 iout2 iout2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xload3 iout3 iout3 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcload vref 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 .control
 save v(vref) v(vdd) v(xdut.vref_core) v(xdut.s) v(xdut.pgc) v(xdut.vb) v(xdut.xcore.a) v(xdut.xcore.m67)
