@@ -1,4 +1,4 @@
-majolica-bias brown-out from the supply to 0.6 V for 200 us and back
+* majolica-bias brown-out from the supply to 0.6 V for 200 us and back
 .include $ROOT/benches/loads.inc
 
 * power-up, then the dip with 10 us edges

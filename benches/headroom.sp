@@ -1,4 +1,4 @@
-majolica-bias supply sweep down to 1.4 V
+* majolica-bias supply sweep down to 1.4 V
 .include $ROOT/benches/loads.inc
 
 vrail rail 0 {vdd}

@@ -1,4 +1,4 @@
-majolica-bias vref from 1.62 to 1.98 V
+* majolica-bias vref from 1.62 to 1.98 V
 .include $ROOT/benches/loads.inc
 
 vrail rail 0 {vdd}

@@ -1,4 +1,4 @@
-majolica-bias vref of one mismatch sample
+* majolica-bias vref of one mismatch sample
 .include $ROOT/benches/loads.inc
 
 vrail rail 0 {vdd}

@@ -1,4 +1,4 @@
-majolica-bias output noise at vref and at an output's load, 1 Hz to 10 MHz
+* majolica-bias output noise at vref and at an output's load, 1 Hz to 10 MHz
 .include $ROOT/benches/loads.inc
 
 vrail rail 0 dc {vdd} ac 1

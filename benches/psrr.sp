@@ -1,4 +1,4 @@
-majolica-bias rail ripple to vref, 10 Hz to 10 MHz
+* majolica-bias rail ripple to vref, 10 Hz to 10 MHz
 .include $ROOT/benches/loads.inc
 
 vrail rail 0 dc {vdd} ac 1

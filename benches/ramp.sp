@@ -1,4 +1,4 @@
-majolica-bias power-up at any ramp rate, with an optional pause below the operating range
+* majolica-bias power-up at any ramp rate, with an optional pause below the operating range
 .include $ROOT/benches/loads.inc
 
 * tramp is the time a steady ramp takes from 0 to vdd; a pause of tpause holds it at vpause
