@@ -1,5 +1,6 @@
 * majolica-bias brown-out from the supply to 0.6 V for 200 us and back
 .include $ROOT/benches/loads.inc
+.include $ROOT/benches/wires.inc
 
 * power-up, then the dip with 10 us edges
 .param tdip=3m vdip=0.6 tlow=200u tedge=10u

@@ -1,5 +1,6 @@
 * majolica-bias vref from 1.62 to 1.98 V
 .include $ROOT/benches/loads.inc
+.include $ROOT/benches/wires.inc
 
 vrail rail 0 {vdd}
 rrail rail rail_l 10

@@ -4,13 +4,3 @@ xload2 iout2 iout2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 p
 xload3 iout3 iout3 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcload vref 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
-* estimated top wiring from the floorplan, for runs of the schematic top only (--at wires=1),
-* since the extracted macro carries its own
-.param wires=0
-cw_vref_core xdut.vref_core 0 {wires*12f}
-cw_pgc xdut.pgc 0 {wires*4f}
-cw_vb xdut.vb 0 {wires*4f}
-cw_s xdut.s 0 {wires*5.6f}
-cw_pb xdut.pb 0 {wires*21.6f}
-cw_pc xdut.pc 0 {wires*16f}
-cw_ng xdut.ng 0 {wires*0.8f}

@@ -1,5 +1,6 @@
 * majolica-bias v-to-i loop gain, broken at fb
 .include $ROOT/benches/loads.inc
+.include $ROOT/benches/wires.inc
 
 vrail rail 0 {vdd}
 rrail rail rail_l 10

@@ -1,5 +1,6 @@
 * majolica-bias rail ripple to vref, 10 Hz to 10 MHz
 .include $ROOT/benches/loads.inc
+.include $ROOT/benches/wires.inc
 
 vrail rail 0 dc {vdd} ac 1
 rrail rail rail_l 10

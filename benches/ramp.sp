@@ -1,5 +1,6 @@
 * majolica-bias power-up at any ramp rate, with an optional pause below the operating range
 .include $ROOT/benches/loads.inc
+.include $ROOT/benches/wires.inc
 
 * tramp is the time a steady ramp takes from 0 to vdd; a pause of tpause holds it at vpause
 .param tramp=10m vpause=0 tpause=0

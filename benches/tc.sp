@@ -1,5 +1,6 @@
 * majolica-bias vref from 0 to 70 C
 .include $ROOT/benches/loads.inc
+.include $ROOT/benches/wires.inc
 
 vrail rail 0 {vdd}
 rrail rail rail_l 10

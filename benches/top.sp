@@ -1,5 +1,6 @@
 * majolica-bias power-up at 100 us ramp
 .include $ROOT/benches/loads.inc
+.include $ROOT/benches/wires.inc
 
 * rail through its source impedance
 vrail rail 0 pwl(0 0 100u {vdd})
