@@ -22,16 +22,22 @@ setup:
 
 BLOCKS := ref_core startup follower vtoi dist_mirror
 
-gds: $(BLOCKS:%=build/gds/%.gds) build/law/vtoi.spice
+MACROS := majolica_bias majolica_bias_open
+
+gds: $(BLOCKS:%=build/gds/%.gds) build/law/vtoi.spice $(MACROS:%=build/law/%.spice)
 
 build/gds/%.gds: layout/%.py layout/sky130.py
 	@mkdir -p build/gds
 	$(PYTHON_EXE) $< $@
 
-# the extracted V-to-I with the resistor's temperature law put back on every segment
-build/law/vtoi.spice: build/gds/vtoi.gds layout/vtoi_law.py
+# the extracted V-to-I and macro with the resistor's temperature law put back on every segment
+build/law/vtoi.spice: build/gds/vtoi.gds layout/law.py
 	signoff extract signoff/law/vtoi.toml vtoi --to build/law/raw
-	$(PYTHON) layout/vtoi_law.py build/law/raw/vtoi.spice $@
+	$(PYTHON) layout/law.py vtoi build/law/raw/vtoi.spice $@
+
+$(MACROS:%=build/law/%.spice): build/law/%.spice: build/gds/%.gds layout/law.py
+	signoff extract signoff/law/majolica_bias.toml $* --to build/law/raw
+	$(PYTHON) layout/law.py $* build/law/raw/$*.spice $@
 
 # real-number model and its testbench, compiled in Icarus
 model: setup build/model/majolica_bias_tb.vvp

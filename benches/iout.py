@@ -2,10 +2,11 @@
 
 The row sets its own temperatures, so the corner's tj does not follow; this
 bench writes .param tj from SIGNOFF_TEMP after the header instead. signoff
-hands over every block, as extracted where one is drawn, and only the top
-level is read from its schematic.
+hands over the main design's top, as extracted where it is drawn; the
+retention variant's top level is read from its schematic around its blocks.
 """
 
+import os
 import subprocess
 import sys
 from pathlib import Path
@@ -13,18 +14,22 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 
-# the retention variant runs at mid-scale, code 16, from the bench's trim pins
+LAW = "law={1 + (-1.47e-3 - 5e-7*sw_sky130_fd_pr__res_xhigh_po_rs)*(tj - 25) + 2.7e-6*(tj - 25)**2}"
+
+# the main design's top comes from $SIGNOFF_NETLIST, extracted where drawn, with its wire estimate
+# for schematic runs; the retention variant runs at mid-scale, code 16, from the bench's trim pins
 TOPS = {
-    "main": ("majolica-bias", "cells/majolica_bias.sp", "", "majolica_bias"),
-    "retention": ("majolica-bias retention variant", "cells/retention/majolica_bias_ret.sp",
-                  ".include {root}/benches/trim_pins.inc\n", "trim4 trim3 trim2 trim1 trim0 majolica_bias_ret"),
+    "main": ("majolica-bias", ".include {root}/benches/wires.inc\n.param wires={wires}\n",
+             "majolica_bias " + LAW),
+    "retention": ("majolica-bias retention variant",
+                  ".include {root}/cells/retention/majolica_bias_ret.sp\n.include {root}/benches/trim_pins.inc\n",
+                  "trim4 trim3 trim2 trim1 trim0 majolica_bias_ret"),
 }
 
 DECK = """{title} output currents at {vdd} V, {temp} C
 .include {header}
 .param tj={temp}
 .include {netlist}
-.include {root}/{top}
 .include {root}/benches/loads.inc
 {pins}
 vrail rail 0 {{vdd}}
@@ -58,11 +63,11 @@ def figures(op):
     return None, {"iout_min_na": min(currents), "iout_max_na": max(currents)}
 
 
-def deck(vdd, temp, header, netlist, variant="main"):
+def deck(vdd, temp, header, netlist, variant="main", wires=0):
     """The output-current deck of one top at one supply and temperature."""
-    title, top, pins, instance = TOPS[variant]
+    title, pins, instance = TOPS[variant]
     root = Path(__file__).resolve().parent.parent
-    return DECK.format(title=title, top=top, pins=pins.format(root=root), instance=instance,
+    return DECK.format(title=title, pins=pins.format(root=root, wires=wires), instance=instance,
                        vdd=vdd, temp=temp, header=header, netlist=netlist, root=root)
 
 
@@ -76,7 +81,7 @@ def main(argv):
     except measure.MeasureError as error:
         print(f"iout: {error}", file=sys.stderr)
         return 2
-    text = deck(f"{vdd:g}", f"{temp:g}", header, netlist, variant)
+    text = deck(f"{vdd:g}", f"{temp:g}", header, netlist, variant, os.environ.get("SIGNOFF_WIRES", "0"))
     (folder / "iout.sp").write_text(text)
     run = subprocess.run(["ngspice", "-b", "iout.sp"], cwd=folder, capture_output=True, text=True)
     (folder / "iout.log").write_text(run.stdout + run.stderr)

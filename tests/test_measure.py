@@ -506,8 +506,13 @@ def test_code_change_needs_a_settled_end():
         measure.code_change(*carry_trace(), 7.9e-3)
 
 
-@pytest.mark.parametrize("variant, top", [("main", "majolica_bias\n"), ("retention", "majolica_bias_ret\n")])
+@pytest.mark.parametrize("variant, top", [("main", " majolica_bias law={"), ("retention", " majolica_bias_ret\n")])
 def test_iout_deck_names_each_top(variant, top):
     text = iout.deck(1.8, 70, "HEADER", "NETLIST", variant)
     assert text.splitlines()[1] == ".include HEADER" and ".param tj=70" in text
     assert top in text and ("trim_pins.inc" in text) == (variant == "retention")
+
+
+def test_iout_deck_reaches_the_main_top_through_the_netlist_alone():
+    text = iout.deck(1.8, 70, "HEADER", "NETLIST", "main", wires=1)
+    assert "cells/" not in text and ".param wires=1" in text
