@@ -372,6 +372,23 @@ def bench_psrr(op, folder):
     return text + f"\npsrr_worst_hz = {worst_f:.6g}"
 
 
+def ripple_at(frequencies, share, frequency):
+    """The share of the rail's ripple at the sweep point nearest the frequency, in %."""
+    nearest = min(range(len(frequencies)), key=lambda k: abs(math.log10(frequencies[k] / frequency)))
+    if abs(math.log10(frequencies[nearest] / frequency)) > 0.05:
+        raise MeasureError(f"no sweep point near {frequency:g} Hz")
+    return 100 * share[nearest]
+
+
+def bench_psrr_pb(op, folder):
+    """The rejection, and how far pb moves from the rail at its worst point (a grounded load on pb shows here)."""
+    text = bench_psrr(op, folder)
+    frequencies, (pin, out) = read_table(folder / "psrr.dat", 2)
+    _, worst_f, _ = rejection_db(frequencies, pin, out)
+    scale, (gap,) = read_table(folder / "psrr_pb.dat", 1)
+    return text + f"\npb_ripple_pct = {ripple_at(scale, gap, worst_f):.6g}"
+
+
 def bench_compliance(op, folder):
     volts, (current,) = read_table(folder / "compliance.dat", 1)
     _, window = within(volts, [abs(i) for i in current], 0.2, 1.4)
@@ -491,7 +508,8 @@ BENCHES = {
     "tc": bench_tc,
     "line": line_bench(1.62, 1.98),
     "line_ret": line_bench(1.08, 1.32),
-    "psrr": bench_psrr,
+    "psrr": bench_psrr_pb,
+    "psrr_ret": bench_psrr,
     "compliance": bench_compliance,
     "loop": bench_loop,
     "mismatch": bench_mismatch,

@@ -28,5 +28,8 @@ meas ac pgc_follow_10hz find pgc_follow at=10
 meas ac pgc_follow_1khz find pgc_follow at=1k
 meas ac pgc_follow_100khz find pgc_follow at=100k
 wrdata psrr.dat pin out
+* pb's ripple against the rail: its grounded capacitance against the mirror diode's gm
+let pb_gap = mag(v(vdd) - v(xdut.pb)) / mag(v(vdd))
+wrdata psrr_pb.dat pb_gap
 .endc
 .end

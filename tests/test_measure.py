@@ -516,3 +516,34 @@ def test_iout_deck_names_each_top(variant, top):
 def test_iout_deck_reaches_the_main_top_through_the_netlist_alone():
     text = iout.deck(1.8, 70, "HEADER", "NETLIST", "main", wires=1)
     assert "cells/" not in text and ".param wires=1" in text
+
+
+# psrr with pb's ripple: 40 dB flat but 34 dB at 20 kHz, where pb moves by 3% of the rail
+
+def psrr_folder(tmp_path, gap_file=True):
+    frequencies = [10 * 10 ** (k / 20) for k in range(121)]
+    worst = min(frequencies, key=lambda f: abs(math.log10(f / 2e4)))
+    (tmp_path / "psrr.dat").write_text("".join(
+        f"{f:.6e} 1.0 {f:.6e} {(0.02 if f == worst else 0.01):.6e}\n" for f in frequencies))
+    if gap_file:
+        (tmp_path / "psrr_pb.dat").write_text("".join(
+            f"{f:.6e} {(0.03 if f == worst else 0.001):.6e}\n" for f in frequencies))
+    return tmp_path
+
+
+def test_psrr_reads_pb_at_the_worst_point(tmp_path):
+    text = measure.bench_psrr_pb(started_op(), psrr_folder(tmp_path))
+    values = dict(line.split(" = ") for line in text.splitlines())
+    assert float(values["psrr_min_db"]) == pytest.approx(33.98, abs=0.01)
+    assert float(values["psrr_worst_hz"]) == pytest.approx(2e4, rel=0.06)
+    assert float(values["pb_ripple_pct"]) == pytest.approx(3.0)
+
+
+def test_psrr_without_pb_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.bench_psrr_pb(started_op(), psrr_folder(tmp_path, gap_file=False))
+
+
+def test_ripple_needs_a_point_near_the_frequency():
+    with pytest.raises(measure.MeasureError):
+        measure.ripple_at([10.0, 100.0], [0.01, 0.02], 1e4)
