@@ -19,6 +19,8 @@ TOTAL_TOLERANCE = 0.02
 NEGATIVE_LIMIT = 0.01
 TOP = 5
 RESISTOR = "sky130_fd_pr__res_xhigh_po"
+# the top's instances; the flat extraction of the macro keeps them only as its inner nets' prefixes (xcore_a)
+BLOCKS = ("xcore", "xstart", "xfol", "xvi", "xmir")
 
 
 def read_spectrum(path):
@@ -168,8 +170,21 @@ def contributions(netlist, devices):
     return grouped
 
 
-def resistor_powers(netlist, devices, block="xdut.xvi"):
-    """(body, heads) power of the res_xhigh_po instances inside block."""
+def block_of(path, nets):
+    """The top's instance that holds a device: from its path, or in the flat macro from its inner nets."""
+    if path[0] != "xdut":
+        return "bench"
+    if len(path) > 2:
+        return path[1]
+    for net in nets:
+        prefix = net.lower().split("_")[0]
+        if prefix in BLOCKS and "_" in net:
+            return prefix
+    return "top_nets"
+
+
+def resistor_powers(netlist, devices, block="xdut"):
+    """(body, heads) power of the res_xhigh_po instances inside block; every one of the design is the v-to-i's."""
     body = heads = 0.0
     for device, power in devices.items():
         name, cell, _, part = netlist.place(device)
@@ -219,8 +234,8 @@ def analyse(folder):
 
     blocks = {}
     for device, value in devices.items():
-        path = netlist.place(device)[0].split(".")
-        block = path[1] if path[0] == "xdut" and len(path) > 2 else "bench"
+        name, _, nets, _ = netlist.place(device)
+        block = block_of(name.split("."), nets)
         blocks[block] = blocks.get(block, 0.0) + value
     for block in sorted(blocks):
         figures[f"share_{block}_pct"] = blocks[block] / total * 100

@@ -201,3 +201,32 @@ def test_an_extracted_resistor_counts_under_its_width_cell(run):
     figures, _ = noise.analyse(run)
     assert figures["vtoi_r_vref_pct"] == pytest.approx(10, abs=1e-3)
     assert figures["vtoi_r_body_to_heads"] == pytest.approx(24, rel=1e-6)
+
+
+# the flat macro: a device's block comes from its inner nets
+
+def test_flat_device_takes_the_block_of_its_inner_net():
+    assert noise.block_of(["xdut", "x12"], ["xcore_a", "VSS", "vref_core", "VSS"]) == "xcore"
+    assert noise.block_of(["xdut", "x13"], ["vref_core", "xfol_cs", "xfol_da"]) == "xfol"
+
+
+def test_flat_device_on_top_nets_alone_is_named_so():
+    assert noise.block_of(["xdut", "x1"], ["vref_core", "vref_core", "VSS", "VSS"]) == "top_nets"
+    assert noise.block_of(["xdut", "x2"], ["xenon", "VSS"]) == "top_nets"
+
+
+def test_hierarchy_and_bench_keep_their_paths():
+    assert noise.block_of(["xdut", "xvi", "xmpass"], ["xcore_a"]) == "xvi"
+    assert noise.block_of(["xload0"], ["iout0_d"]) == "bench"
+
+
+def test_flat_resistor_counts_for_the_v_to_i(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(".subckt majolica_bias VDD VSS VREF IOUT0 IOUT1 IOUT2 IOUT3 law=1\n"
+                     "X7 net_1 net_2 VSS sky130_fd_pr__res_xhigh_po_0p35 l={40.145*law}\n"
+                     "X8 xvi_ng xvi_ng VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1\n.ends\n")
+    deck = tmp_path / "run.sp"
+    deck.write_text("title\nxdut vdd 0 vref iout0 iout1 iout2 iout3 majolica_bias law=1\n.end\n")
+    netlist = noise.Netlist(cells, deck)
+    devices = {"xdut.x7.rend1": 1.0, "xdut.x7.rend2": 2.0, "xdut.x7.body": 30.0, "m.xdut.x8.msky130_fd_pr__nfet_01v8": 5.0}
+    assert noise.resistor_powers(netlist, devices) == (30.0, 3.0)
