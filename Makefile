@@ -2,7 +2,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup sim check test gds model signoff headroom ramps brownout stalled crossings curves noise headroom_ret trim_records clean
+.PHONY: setup sim check test gds model signoff wires headroom ramps brownout stalled crossings curves noise headroom_ret trim_records clean
 
 sim: setup gds
 	signoff sim signoff/majolica.toml top --corner tt
@@ -48,6 +48,12 @@ build/model/majolica_bias_tb.vvp: model/majolica_bias.sv model/majolica_bias_tb.
 
 signoff:
 	@for config in $(CONFIGS); do echo "== $$config"; signoff run $$config || exit 1; done
+
+# each top net's wiring in the extracted macro, less its blocks' own, beside its estimate (outside CI)
+wires: gds
+	@for block in $(BLOCKS); do signoff extract signoff/$$block.toml $$block --to build/blocks >/dev/null || exit 1; done
+	$(PYTHON) layout/wire_caps.py build/law/raw/majolica_bias.spice cells/majolica_bias.sp benches/wires.inc \
+		$(BLOCKS:%=build/blocks/%.spice)
 
 # lowest supply that keeps vref and every iout within 1% of their 1.8 V values (outside CI)
 headroom: gds
