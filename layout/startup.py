@@ -21,6 +21,11 @@ UPPER = ["t2", "DIS", "ys", "K", "S", "VDD", "kc", "g1", "VBN", "PB", "VB", "PGC
 PITCH = 0.7
 TRACKS = {(net, "lower"): CH0 + 0.5 + PITCH * k for k, net in enumerate(LOWER)}
 TRACKS.update({(net, "upper"): CH0 + 0.5 + PITCH * (len(LOWER) + k) for k, net in enumerate(UPPER)})
+
+# The kick switch's nets run right of where the VB and PGC tracks end at the detector and the
+# core switch, so they share those two tracks and the block keeps its height.
+SHARED = {"en": "VB", "kb": "PGC"}
+TRACKS.update({(net, "upper"): TRACKS[(port, "upper")] for net, port in SHARED.items()})
 CH1 = max(TRACKS.values()) + 0.5
 T_BOT = CH1 + 1.5
 T_TOP = T_BOT + 20.0
@@ -173,29 +178,35 @@ for device in (stack_diodes, stack_natives, replica_diodes):
 substrate_tap(stack_diodes["x"] - GAP / 2, B_BOT, B_TOP, RING)
 
 # sense and pull-down row
-# 4/2 low-vt units on their own diffusion, source on the left in every unit
+# low-vt units on their own diffusion, source on the left in every unit, tops level with the row
 # sense (S over C) and pull-down (D over N) share one centroid: dummy C C S C C N N D N N C C S C C dummy
 UNITS = {
-    "C": (["VSS", "sn"], "VREF_CORE"),
-    "S": (["sn", "ys"], "S"),
-    "D": (["dm", "DIS"], "dr"),
-    "N": (["VSS", "dm"], "dr"),
-    "dummy": (["VSS", "VSS"], "VSS"),
+    "C": (["VSS", "sn"], "VREF_CORE", 2.0, 1.0),
+    "S": (["sn", "ys"], "S", 4.0, 2.0),
+    "D": (["dm", "DIS"], "dr", 4.0, 2.0),
+    "N": (["VSS", "dm"], "dr", 2.0, 1.0),
+    "dummy": (["VSS", "VSS"], "VSS", 4.0, 2.0),
 }
 sense_pattern = ["dummy"] + list("CCSCCNNDNNCCSCC") + ["dummy"]
-SENSE_X = hv_right + 2.6
+# The macro places this block by its outline, so the ring keeps its first width and the sense
+# row stays against its right side.
+RING_RIGHT = 121.44
+row = sum(2 * SD + UNITS[kind][3] for kind in sense_pattern) + 0.6 * (len(sense_pattern) - 1)
+SENSE_X = RING_RIGHT - 2.0 - row
+if SENSE_X < hv_right + 2.6:
+    raise ValueError(f"sense row at {SENSE_X:.2f} meets the thick-oxide row")
 sense = []
 x = SENSE_X
 for kind in sense_pattern:
-    nets, gate_net = UNITS[kind]
+    nets, gate_net, width, length = UNITS[kind]
     side = "bottom" if gate_net in ("VREF_CORE", "VSS") else "top"
-    unit = fingers(x, B_TOP - 4.0, 4.0, 2.0, 1, side)
+    unit = fingers(x, B_TOP - width, width, length, 1, side)
     wire(unit, nets)
     gate(unit, 0, gate_net)
     sense.append(unit)
     x = unit["right"] + 0.6
 sense_right = sense[-1]["right"]
-ring_right = sense_right + 2.0
+ring_right = RING_RIGHT
 rect("nsdm", SENSE_X - 0.2, B_TOP - 5.0, sense_right + 0.2, B_TOP + 1.0)
 rect("lvtn", SENSE_X - 0.3, B_TOP - 5.1, sense_right + 0.3, B_TOP + 1.1)
 
@@ -213,13 +224,22 @@ gate(core_switch, 0, "VBN")
 detector = fingers(5.74, T_BOT, 0.42, 4.0, 1, "bottom")
 wire(detector, ["VBN", "VSS"])
 gate(detector, 0, "VB")
-rect("nsdm", 2.8, T_BOT - 1.0, detector["right"] + 0.2, T_BOT + 8.2)
+
+# dis inverter's nmos and the kick switch
+inverter_n = fingers(detector["right"] + 1.0, T_BOT, 0.42, 1.0, 1, "bottom")
+wire(inverter_n, ["en", "VSS"])
+gate(inverter_n, 0, "DIS")
+
+kick_switch = fingers(inverter_n["right"] + 1.0, T_BOT, 0.42, 0.5, 1, "bottom")
+wire(kick_switch, ["PB", "kb"])
+gate(kick_switch, 0, "en")
+rect("nsdm", 2.8, T_BOT - 1.0, kick_switch["right"] + 0.2, T_BOT + 8.2)
 
 # bias loop kick, sixteen fingers of 20 um for the eight 40 um devices, so that the row stays 20 um tall
-BIAS_KICK_X = detector["right"] + GAP
+BIAS_KICK_X = kick_switch["right"] + GAP
 BIAS_KICK_RIGHT = BIAS_KICK_X + 17 * SD + 16 * 0.5
 bias_kick = fingers(BIAS_KICK_X, T_BOT, 20.0, 0.5, 16, "bottom")
-wire(bias_kick, alternate(16, "S", "PB"))
+wire(bias_kick, alternate(16, "S", "kb"))
 gate(bias_kick, 2, "K")
 gate(bias_kick, 13, "K")
 implant(bias_kick, "nsdm", 0.2)
@@ -251,10 +271,18 @@ rect("poly", switch["gates"][0][0], switch["bar"][0], switch_contact + 0.2, swit
 poly_contact(switch_contact - 0.2, switch["bar"][0], switch_contact + 0.2, switch["bar"][1], high="met1")
 drop(switch_contact, sum(switch["bar"]) / 2, "DIS")
 
+# dis inverter's pmos, its bar out to the right like the switch's
+inverter_p = fingers(switch_contact + 1.0, T_BOT, 0.42, 0.15, 1, "bottom")
+wire(inverter_p, ["VDD", "en"])
+inverter_contact = inverter_p["right"] + 0.9
+rect("poly", inverter_p["gates"][0][0], inverter_p["bar"][0], inverter_contact + 0.2, inverter_p["bar"][1])
+poly_contact(inverter_contact - 0.2, inverter_p["bar"][0], inverter_contact + 0.2, inverter_p["bar"][1], high="met1")
+drop(inverter_contact, sum(inverter_p["bar"]) / 2, "DIS")
+
 # 4/4 mirror units, drain on the right in every unit: dummy U U Y U U U dummy
 MIRROR = {"U": "DIS", "Y": "ys"}
 mirror = []
-x = switch_contact + 1.2
+x = inverter_contact + 1.2
 for kind in ["dummy"] + list("UUYUUU") + ["dummy"]:
     if kind == "dummy":
         unit = fingers(x, T_BOT, 4.0, 4.0, 1, "top")
@@ -305,10 +333,15 @@ for net in [net for net in LOWER if net in UPPER]:
     track_x[(net, "lower")].append(x)
     drop(x, low, net, high)
 
+spans = {}
 for (net, side), xs in track_x.items():
     if xs:
         y = TRACKS[(net, side)]
         rect("met2", min(xs) - 0.2, y - 0.2, max(xs) + 0.2, y + 0.2)
+        for other, (left, right) in spans.get(y, {}).items():
+            if min(xs) - 0.2 < right + 0.3 and left < max(xs) + 0.5:
+                raise ValueError(f"{net} and {other} overlap on the track at {y:.2f}")
+        spans.setdefault(y, {})[net] = (min(xs) - 0.2, max(xs) + 0.2)
 rect("met2", min(vref_x) - 0.2, VREF_Y - 0.2, ring_right - EDGE, VREF_Y + 0.2)
 
 # risers apart by met1 spacing, vias on one track apart by their pads
