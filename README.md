@@ -51,6 +51,9 @@ mirror (node pb). The OTA tails come from that mirror, so the bias loop and
 the core are the two self-biased loops that the start-up kicks. The start-up
 is a diode stack that replicates the core pair. It kicks PGC until a detector
 sees VB come up, and kicks PB through low-Vt devices whose sources sit on S.
+Their drains reach PB through a small nfet_01v8 switch, driven by an inverter
+on the disable from VDD, so that once released PB carries only that switch's
+junction and not the kick's.
 Its stack is disabled while a sense chain gated by VREF_CORE and S in series
 outweighs an always-on copy of that chain biased from a pair replica, so the
 stack runs whenever either is low, at any supply ramp.
@@ -120,7 +123,7 @@ match).
 | Block | Area | Row | tt | Worst |
 |---|---|---|---|---|
 | ref_core | 964 um2 | core_tc, VREF_CORE box TC, at most 200 ppm/C | 41.8 ppm/C | 51.8 ppm/C (ss_cold) |
-| startup | 9093 um2 | startup_settle, the startup row, at most 2 ms | 0.43 ms | 1.47 ms (ss_cold) |
+| startup | 9093 um2 | startup_settle, the startup row, at most 2 ms | 0.43 ms | 1.34 ms (ss_cold) |
 | follower | 13743 um2 | follower_pm, at least 50 deg | 79.5 deg | 71.3 deg (ss_cold) |
 | vtoi | 2709 um2 | vtoi_pm, at least 50 deg | 77.4 deg | 77.4 deg (tt) |
 | dist_mirror | 2564 um2 | mirror_compliance, 0.2 to 1.4 V at 1.62 V, at most 2 % | 0.15 % | 0.24 % (ff_hot) |
