@@ -22,11 +22,18 @@ setup:
 
 BLOCKS := ref_core startup follower vtoi dist_mirror
 
-gds: $(BLOCKS:%=build/gds/%.gds) build/law/vtoi.spice
+gds: $(BLOCKS:%=build/gds/%.gds) build/law/vtoi.spice build/lef/majolica_bias.lef build/lef/majolica_bias_open.lef
 
 build/gds/%.gds: layout/%.py layout/sky130.py
 	@mkdir -p build/gds
 	$(PYTHON_EXE) $< $@
+
+# the macro and its open-loop top, drawn together from the five blocks
+build/gds/majolica_bias.gds build/gds/majolica_bias_open.gds &: layout/majolica_bias.py layout/sky130.py $(BLOCKS:%=build/gds/%.gds)
+	$(PYTHON_EXE) layout/majolica_bias.py build/gds/majolica_bias.gds build/gds/majolica_bias_open.gds
+
+build/lef/%.lef: build/gds/%.gds cells/%.sp layout/majolica_bias_lef.py
+	$(PYTHON_EXE) layout/majolica_bias_lef.py $< cells/$*.sp $@
 
 # the extracted V-to-I with the resistor's temperature law put back on every segment
 build/law/vtoi.spice: build/gds/vtoi.gds layout/vtoi_law.py
