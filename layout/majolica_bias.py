@@ -125,18 +125,18 @@ def build(name, folder, opened):
     vtoi.place(x0, EDGE)
     if vtoi.box.top > startup.box.bottom - CHANNEL_H:
         raise SystemExit("majolica_bias: the V-to-I does not fit under the start-up")
-    width = snap(max(startup.box.right, channel) + EDGE)
-    height = snap(column_top + EDGE)
 
-    # start-up ports: one drop each on its right edge, the lowest port's drop nearest the block
+    # start-up ports: one drop each on its right edge, the lowest port's drop nearest the block,
+    # vb between two VSS lines to keep the ripple of pgc and s off it
     lines = {net: startup.pin(net.upper()) for net in ("pgc", "vb", "s", "pb")}
-    drop = {"pgc": snap(lines["pgc"].left + 0.3)}
-    for previous, net in (("pgc", "vb"), ("vb", "s"), ("s", "pb")):
-        drop[net] = drop[previous] + TRACK
+    order = ["pgc", "guard_pgc", "vb", "guard_s", "s", "pb"]
+    drop = {net: snap(lines["pgc"].left + 0.3 + TRACK * k) for k, net in enumerate(order)}
     for net, line in lines.items():
         if drop[net] + 0.2 > line.right:
             box("met2", line.right - 0.1, line.bottom, drop[net] + 0.2, line.top)
         lift(drop[net], line.center().y)
+    width = snap(max(startup.box.right, drop["pb"] + 0.5, channel) + EDGE)
+    height = snap(column_top + EDGE)
 
     # s and pb reach the V-to-I's right edge under ref_core: pb straight onto ID, s onto its source bus
     id_pin = vtoi.pin("ID")
@@ -158,6 +158,15 @@ def build(name, folder, opened):
         lift(drop[net], y)
         hline(y, pad.left, drop[net])
         label("met3", net, drop[net], y + 1.0)
+    vb_y, pgc_y = snap(core.pin("VB").center().y), snap(core.pin("PGC").center().y)
+    guard_y = snap((vb_y + pgc_y) / 2)
+    guard_top = lines["vb"].center().y - 0.6
+    vline(drop["guard_pgc"], guard_y - 0.25, guard_top)
+    vline(drop["guard_s"], vb_y - 1.0, guard_top)
+    for net in ("guard_pgc", "guard_s"):
+        vss_tie(drop[net], snap(startup.box.bottom + 0.45))
+    lift(drop["guard_pgc"], guard_y)
+    hline(guard_y, core.pin("PGC").right + 0.4, drop["guard_pgc"])
 
     vline(drop["s"], s_y, lines["s"].center().y)
     lift(drop["s"], s_y)
@@ -246,12 +255,7 @@ def build(name, folder, opened):
     lift(x_track, high)
     hline(high, x_track, sense.left + 0.3)
     label("met3", "vref_core", x_track, (low + high) / 2)
-    vline(channel - 0.45, low - 1.0, high + 1.0)
-    vline(x0 + 0.45, low - 1.0, high + 1.0)
-    for y in (low + 2.0, high - 2.0):
-        vss_tie(channel - 0.45, y)
-    for y in (snap(startup.box.bottom + 0.45), high - 2.0):
-        vss_tie(x0 + 0.45, y)
+    shields = [(channel - 0.45, low - 1.0), (x0 + 0.45, low - 1.0)]
 
     # drops off the start-up's sense line into the V-to-I's IN and to ref_core's VREF_CORE
     target = vtoi.end("IN", "top", 1.0)
@@ -261,16 +265,19 @@ def build(name, folder, opened):
         lift(x, high)
         lift(x, bottom)
         vline(x, bottom, high)
-        for side in (-1, 1):
-            vline(x + side * SHIELD_GAP, bottom + 0.6, high - 0.6)
-            vss_tie(x + side * SHIELD_GAP, snap(startup.box.bottom + 0.45))
+        shields += [(x - SHIELD_GAP, bottom + 0.6), (x + SHIELD_GAP, bottom + 0.6)]
     y = snap(pad.center().y)
     hline(y, x_core, pad.right)
     for side in (-1, 1):
         hline(y + side * SHIELD_GAP, x_core + SHIELD_GAP, core.box.left + 0.5, 0.3)
         lift(x_core + SHIELD_GAP, y + side * SHIELD_GAP)
-        via(core.box.left + 0.4, y + side * SHIELD_GAP, "met1", "met2")
-    vline(x_core + SHIELD_GAP, y - SHIELD_GAP, bottom + 0.6)
+    shields[-1] = (x_core + SHIELD_GAP, y - SHIELD_GAP)
+
+    # every shield of vref_core runs up under the rings and lands on the VSS ring alone
+    ring_vss = height - (RING + RING_GAP + RING / 2)
+    for x, bottom in shields:
+        vline(x, bottom, height - 0.4)
+        via(x, ring_vss, "met3", "met4")
 
     # VREF: the follower's output strap out to the left edge, FB joined to it or brought to the top edge
     strap = follower.end("OUT", "bottom", 0.8)
