@@ -223,7 +223,7 @@ def build(name, folder, opened):
 
     # the mirror's ID joins its PB just inside the block
     id_end = mirror.end("ID", "right", 0.4)
-    riser = mirror.end("PB", "right", 0.7)
+    riser = mirror.end("PB", "left", 0.7)
     x, y = snap(id_end.right - 0.2), snap(id_end.center().y)
     lift(x, y)
     joint = snap(riser.top - 0.4)
