@@ -12,7 +12,8 @@ INSET = 0.4
 EDGE = 2 * RING + RING_GAP + INSET
 TAP = (RING + RING_GAP + 1.2, RING + RING_GAP + 1.73)
 
-# channels: vertical between the follower and the start-up column, horizontal under the start-up
+# channels: 4.0 um wide between the follower and the start-up's column, and under the start-up
+# the column's spare height, 7.5 um over the V-to-I with the blocks as drawn, at least CHANNEL_H
 CHANNEL_V = 4.0
 CHANNEL_H = 1.0
 
