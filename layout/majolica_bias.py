@@ -258,21 +258,51 @@ def build(name, folder, opened):
     label("met3", "vref_core", x_track, (low + high) / 2)
     shields = [(channel - 0.45, low - 1.0), (x0 + 0.45, low - 1.0)]
 
-    # drops off the start-up's sense line into the V-to-I's IN and to ref_core's VREF_CORE
+    # drops off the start-up's sense line into the V-to-I's IN and towards ref_core's VREF_CORE
     target = vtoi.end("IN", "top", 1.0)
+    x_in = snap(target.center().x)
+    x_end = snap(sense.right - 0.35)
+    if not sense.left + 0.35 <= x_in <= x_end:
+        raise SystemExit("majolica_bias: the start-up's VREF_CORE line does not pass over the V-to-I's IN")
+    lift(x_in, high)
+    lift(x_in, target.top - 0.5)
+    vline(x_in, target.top - 0.5, high)
+    shields += [(x_in - SHIELD_GAP, target.top), (x_in + SHIELD_GAP, target.top)]
+
+    # ref_core's drop leaves the line's end, and jogs right in the channel under the start-up
+    # when that end lies over the V-to-I
     pad = core.pin("VREF_CORE")
-    x_core = snap(sense.right - 0.35)
-    for x, bottom in ((snap(target.center().x), snap(target.top - 0.5)), (x_core, snap(pad.center().y))):
-        lift(x, high)
-        lift(x, bottom)
-        vline(x, bottom, high)
-        shields += [(x - SHIELD_GAP, bottom + 0.6), (x + SHIELD_GAP, bottom + 0.6)]
     y = snap(pad.center().y)
+    x_core = max(x_end, snap(vtoi.box.right + 2 * SHIELD_GAP))
+    y_jog = snap((vtoi.box.top + startup.box.bottom) / 2) if x_core > x_end else y
+    lift(x_end, high)
+    vline(x_end, y_jog, high)
+    if x_core > x_end:
+        lift(x_end, y_jog)
+        hline(y_jog, x_end, x_core)
+        lift(x_core, y_jog)
+        vline(x_core, y, y_jog)
+        for side in (-1, 1):
+            hline(y_jog + side * SHIELD_GAP, x_end - SHIELD_GAP, x_core + SHIELD_GAP, 0.3)
+        for x in (x_end - SHIELD_GAP, x_end + SHIELD_GAP):
+            lift(x, y_jog + SHIELD_GAP)
+        for x in (x_end - SHIELD_GAP, x_core - SHIELD_GAP, x_core + SHIELD_GAP):
+            lift(x, y_jog - SHIELD_GAP)
+        shields += [(x_end - SHIELD_GAP, y_jog - SHIELD_GAP), (x_end + SHIELD_GAP, y_jog + SHIELD_GAP)]
+        lower = y_jog - SHIELD_GAP
+    else:
+        shields += [(x_end - SHIELD_GAP, y + 0.6)]
+        lower = None
+    lift(x_core, y)
     hline(y, x_core, pad.right)
     for side in (-1, 1):
         hline(y + side * SHIELD_GAP, x_core + SHIELD_GAP, core.box.left + 0.5, 0.3)
         lift(x_core + SHIELD_GAP, y + side * SHIELD_GAP)
-    shields[-1] = (x_core + SHIELD_GAP, y - SHIELD_GAP)
+    if lower is None:
+        shields.append((x_core + SHIELD_GAP, y - SHIELD_GAP))
+    else:
+        vline(x_core - SHIELD_GAP, y + 0.6, lower)
+        vline(x_core + SHIELD_GAP, y - SHIELD_GAP, lower)
 
     # every shield of vref_core runs up under the rings and lands on the VSS ring alone
     ring_vss = height - (RING + RING_GAP + RING / 2)
