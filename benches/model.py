@@ -39,8 +39,29 @@ SHEET_OHMS = {"nom": 2000.0, "high": 2300.0, "low": 1700.0}
 TC2 = 2.7e-6
 
 
-def compose(deck, header, netlist, params=None, overrides=None):
-    """The deck with signoff's header, its own .param lines and the blocks' netlist after the title."""
+INNER = re.compile(r"\bxdut\.(x[a-z]+)\.(\w+)", re.IGNORECASE)
+
+
+def is_flat(netlist):
+    """True when the netlist holds the drawn macro flat, with no subcircuit of its blocks."""
+    path = Path(netlist)
+    if not path.exists():
+        raise MeasureError(f"missing netlist {netlist}")
+    cells = {line.split()[1].lower() for line in path.read_text().splitlines()
+             if line.lower().startswith(".subckt ") and len(line.split()) > 1}
+    if "majolica_bias" not in cells:
+        raise MeasureError(f"{netlist} holds no .subckt majolica_bias")
+    return "startup" not in cells
+
+
+def compose(deck, header, netlist, params=None, overrides=None, flat=False):
+    """The deck with signoff's header, its own .param lines and the blocks' netlist after the title.
+
+    signoff renames a plain deck's inner probes for an extraction but not a command's, so on the flat
+    macro xdut.xstart.dis is written as Magic names that net, xdut.xstart_dis.
+    """
+    if flat:
+        deck = INNER.sub(lambda match: f"xdut.{match.group(1)}_{match.group(2)}", deck)
     lines = deck.replace("$ROOT", str(ROOT)).splitlines()
     if not lines:
         raise MeasureError("empty deck")
@@ -243,9 +264,9 @@ def read_probe(path):
     return ramp, points, tones
 
 
-def sweep(folder, name, supply, header, netlist):
+def sweep(folder, name, supply, header, netlist, flat=False):
     """vref and vref_core from 0 to 70 C at one supply, and the operating point at the corner's temperature."""
-    deck = compose((ROOT / "benches/tc.sp").read_text(), header, netlist, params={"vdd": supply})
+    deck = compose((ROOT / "benches/tc.sp").read_text(), header, netlist, params={"vdd": supply}, flat=flat)
     log = run_ngspice(folder, name, deck)
     op = measure.read_op(log)
     reason = measure.started(op)
@@ -269,10 +290,11 @@ def format_params(values):
 
 def transistor_runs(folder, corner_supply, corner_temperature, header, netlist):
     runs = {}
+    flat = is_flat(netlist)
     for supply in SWEEP_SUPPLIES:
-        runs[supply] = sweep(folder, f"sweep_{supply:.2f}", supply, header, netlist)
+        runs[supply] = sweep(folder, f"sweep_{supply:.2f}", supply, header, netlist, flat)
 
-    psrr_log = run_ngspice(folder, "psrr", compose((ROOT / "benches/psrr.sp").read_text(), header, netlist))
+    psrr_log = run_ngspice(folder, "psrr", compose((ROOT / "benches/psrr.sp").read_text(), header, netlist, flat=flat))
     reason = measure.started(measure.read_op(psrr_log))
     if reason:
         raise MeasureError(f"psrr: not started: {reason}")
@@ -280,7 +302,8 @@ def transistor_runs(folder, corner_supply, corner_temperature, header, netlist):
     worst_db, worst_hz, at_100_db = measure.rejection_db(frequencies, pin, out)
     high_db = rejection_at(frequencies, pin, out, HIGH_HZ)
 
-    ramp_deck = compose((ROOT / "benches/ramp.sp").read_text(), header, netlist, overrides={"tramp": "100u"})
+    ramp_deck = compose((ROOT / "benches/ramp.sp").read_text(), header, netlist, overrides={"tramp": "100u"},
+                        flat=flat)
     ramp_op = measure.read_op(run_ngspice(folder, "ramp", ramp_deck))
     reason = measure.started(ramp_op)
     if reason:
@@ -288,7 +311,8 @@ def transistor_runs(folder, corner_supply, corner_temperature, header, netlist):
     times, (ramp_vdd, ramp_vref, _, _, _) = measure.read_table(folder / "ramp.dat", 5)
     start_ms = start_delay_ms(times, ramp_vdd, ramp_vref)
 
-    headroom_log = run_ngspice(folder, "headroom", compose((ROOT / "benches/headroom.sp").read_text(), header, netlist))
+    headroom_log = run_ngspice(folder, "headroom", compose((ROOT / "benches/headroom.sp").read_text(), header, netlist,
+                                                             flat=flat))
     reason = measure.started(measure.read_op(headroom_log))
     if reason:
         raise MeasureError(f"headroom: not started: {reason}")

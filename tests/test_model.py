@@ -312,3 +312,30 @@ def test_compose_fails_on_a_parameter_the_deck_lacks():
 def test_params_file_lists_every_parameter():
     text = model.format_params({"VREF_0": 0.2241, "VREF_S": -2.6e-4})
     assert text == "`define MAJOLICA_BIAS_PARAMS .VREF_0(0.2241), .VREF_S(-0.00026)\n"
+
+
+# inner probes on the flat macro
+
+def test_flat_macro_probes_take_magic_names():
+    text = model.compose("title\nsave v(xdut.xstart.dis) v(xdut.vref_core) v(xdut.XCORE.a)\n", "h", "n", flat=True)
+    assert "v(xdut.xstart_dis) v(xdut.vref_core) v(xdut.XCORE_a)" in text
+
+
+def test_hierarchical_probes_stay():
+    text = model.compose("title\nsave v(xdut.xstart.dis)\n", "h", "n")
+    assert "v(xdut.xstart.dis)" in text
+
+
+@pytest.mark.parametrize("cells, flat", [(".subckt majolica_bias VDD\n.ends\n", True),
+                                         (".subckt startup VDD\n.ends\n.subckt majolica_bias VDD\n.ends\n", False)])
+def test_flat_is_read_from_the_netlist(tmp_path, cells, flat):
+    (tmp_path / "cells.spice").write_text(cells)
+    assert model.is_flat(tmp_path / "cells.spice") is flat
+
+
+def test_a_netlist_without_the_top_fails(tmp_path):
+    (tmp_path / "cells.spice").write_text(".subckt vtoi VDD\n.ends\n")
+    with pytest.raises(model.MeasureError):
+        model.is_flat(tmp_path / "cells.spice")
+    with pytest.raises(model.MeasureError):
+        model.is_flat(tmp_path / "absent.spice")
