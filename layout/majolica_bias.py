@@ -130,7 +130,7 @@ def build(name, folder, opened):
     # start-up ports: one drop each on its right edge, the lowest port's drop nearest the block,
     # vb between two VSS lines to keep the ripple of pgc and s off it
     lines = {net: startup.pin(net.upper()) for net in ("pgc", "vb", "s", "pb")}
-    order = ["pgc", "guard_pgc", "vb", "guard_s", "s", "pb"]
+    order = ["pgc", "guard_vdd", "guard_pgc", "vb", "guard_s", "s", "pb"]
     drop = {net: snap(lines["pgc"].left + 0.3 + TRACK * k) for k, net in enumerate(order)}
     for net, line in lines.items():
         if drop[net] + 0.2 > line.right:
@@ -167,6 +167,13 @@ def build(name, folder, opened):
     for net in ("guard_pgc", "guard_s"):
         vss_tie(drop[net], snap(startup.box.bottom + 0.45))
     lift(drop["guard_pgc"], guard_y)
+
+    # pgc's other side on VDD, up to the ring: capacitance to VDD is harmless to a pmos gate line
+    vline(drop["guard_vdd"], guard_y - 0.25, height - 1.5)
+    via(drop["guard_vdd"], height - 1.5, "met3", "met4")
+    left = snap(drop["pgc"] - TRACK)
+    vline(left, snap(core.box.top + 0.6), height - 1.5)
+    via(left, height - 1.5, "met3", "met4")
     hline(guard_y, core.pin("PGC").right + 0.4, drop["guard_pgc"])
 
     vline(drop["s"], s_y, lines["s"].center().y)
