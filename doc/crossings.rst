@@ -1,9 +1,9 @@
 Power-up records and crossings
 ==============================
 
-These runs lie outside CI. Each table gives the command that made it. In
-every run here the five blocks are their extracted layouts, the V-to-I's with
-its resistor law. A power-up is judged from the
+These runs lie outside CI. Each table gives the command that made it. Every
+run here is on the extracted macro, with the resistor law on its flat
+netlist. A power-up is judged from the
 moment the supply last reaches its final value (the ramp's end). Settling is
 the time after that moment until VREF stays within 1% of its final value.
 The release is the last time DIS rises through half the supply, and its
@@ -137,9 +137,9 @@ Crossings
 
 ``make crossings`` runs ``signoff run -j 4 signoff/crossings/crossings.toml``,
 each block's shortest bench at eight crossings that the specification's
-ranges allow, with the five blocks extracted. The passives are typical except
-where the crossing names them. The run ended in SIGNOFF FAIL on one item,
-which signoff/pending lists, so the configuration now ends in SIGNOFF OPEN.
+ranges allow, on the extracted macro (the loop benches on its open twin).
+The passives are typical except where the crossing names them. The run ended
+in SIGNOFF PASS.
 
 .. list-table::
    :header-rows: 1
@@ -153,63 +153,65 @@ which signoff/pending lists, so the configuration now ends in SIGNOFF OPEN.
      - compliance (stretch, at most 2 %)
    * - ss, 1.62 V, 0 C
      - 12.1
-     - 1.40
+     - 1.25
      - 48.7
-     - 73.2
-     - 79.3
-     - 0.054
+     - 68.7
+     - 78.7
+     - 0.0538
    * - ff, 1.62 V, 70 C
-     - 6.42
-     - 0.366
+     - 6.38
+     - 0.367
      - 21.8
-     - 85.2
-     - 84.6
-     - 0.526
+     - 85.3
+     - 84.7
+     - 0.215
    * - ss, res and cap low, 1.62 V, 70 C
-     - 22.7
-     - 0.335
+     - 22.6
+     - 0.342
      - 48.4
-     - 82.5
+     - 82.7
      - 78.4
-     - 0.327
+     - 0.321
    * - ff, res and cap high, 1.98 V, 0 C
      - 22.7
-     - 0.568
+     - 0.571
      - 22.6
+     - 78.1
      - 78.3
-     - 78.9
-     - 0.009
+     - 0.00722
    * - fs, 1.62 V, 0 C
-     - 12.2
-     - 2.11 (missed)
-     - 69.5
-     - 81.6
-     - 79.5
-     - 0.055
-   * - fs, 1.62 V, 70 C
-     - 5.13
-     - 0.370
+     - 12.1
+     - 1.66
      - 69.4
-     - 80.3
-     - 77.1
-     - 0.525
+     - 78.9
+     - 78.9
+     - 0.0537
+   * - fs, 1.62 V, 70 C
+     - 5.09
+     - 0.375
+     - 69.3
+     - 80.4
+     - 76.5
+     - 0.214
    * - sf, 1.62 V, 70 C
-     - 6.05
-     - 0.391
+     - 6.02
+     - 0.395
      - 32.9
-     - 85.4
-     - 85.1
-     - 0.356
+     - 85.6
+     - 85
+     - 0.334
    * - ss, 1.98 V, 0 C
      - 12.1
-     - 1.30
+     - 1.12
      - 49.2
-     - 73.2
-     - 79.2
-     - 0.009
+     - 68.6
+     - 78.7
+     - 0.00887
 
-At fs, 1.62 V and 0 C the buffered VREF settles 2.11 ms after the 100 us ramp
-starts, 0.11 ms over the startup row's limit (1.89 ms on the schematic). The
-NMOS core comes up quickly there while the slow PMOS tails of the bias loop
-follow later, and the follower's input pair lifts VREF_CORE as they turn on.
-The attempts are in "Design failures". Every other crossing meets every row.
+At fs, 1.62 V and 0 C the buffered VREF now settles 1.66 ms after the 100 us
+ramp starts, against 2.11 ms on the five extracted blocks before the start-up
+was changed. The NMOS core comes up quickly there while the slow PMOS tails of
+the bias loop follow later, and the follower's input pair lifts VREF_CORE as
+they turn on. The start-up's sense devices on VREF_CORE now load the core with
+a quarter of their former gate area, so the core returns sooner from that
+lift; "Design failures" gives the attempts. Every crossing meets every row.

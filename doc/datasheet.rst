@@ -411,10 +411,12 @@ Layout
 Every block is drawn by a short klayout.db script in layout/ (``make gds``),
 and each is clean in KLayout's and Magic's DRC decks and matches its
 schematic in LVS in its own configuration (``signoff run signoff/NAME.toml``,
-which CI runs). The top, majolica_bias, is not drawn yet, so its nets between
-blocks carry wire loads estimated from a floorplan sketch in
-cells/majolica_bias.sp. The V-to-I's extraction takes the resistor's
-temperature law from layout/vtoi_law.py.
+which CI runs). layout/majolica_bias.py places the five blocks as one macro
+and draws its rings, routes, shields and pins, and the macro is clean in
+both DRC decks and matches in LVS as a whole (``signoff run
+signoff/majolica_bias.toml``). Every figure of the electrical table comes
+from the macro's flat extraction, with the resistor's temperature law put
+back by layout/law.py.
 
 .. list-table::
    :header-rows: 1
@@ -427,7 +429,7 @@ temperature law from layout/vtoi_law.py.
      - the native device in the middle of sixteen M1 units in one orientation, VSS dummies at each end, M3 and M4 halves in ABBA order with dummies
    * - startup
      - 9093 um2
-     - each replica native beside its thick-oxide diodes in one orientation, the sense and pull-down chains' 4/2 units interleaved in one row with dummies, the PFET mirror in one row with dummies
+     - each replica native beside its thick-oxide diodes in one orientation, the sense chain's 4/2 units on S and 2/1 units on VREF_CORE and the pull-down's matching units interleaved in one row with dummies, the kick's switch and its inverter beside the bias-loop kick, the PFET mirror in one row with dummies
    * - follower
      - 13743 um2
      - input pair in two rows of ABBA units with dummies, mirror in DSSDDSSD and ABBA order with dummies, Cf as six MIM units on one plate
@@ -437,9 +439,12 @@ temperature law from layout/vtoi_law.py.
    * - dist_mirror
      - 2564 um2
      - input and four outputs interleaved ABCDE EDCBA twice, mirror units and cascodes alike, dummies at the row ends
-   * - total
+   * - five blocks
      - 29073 um2
-     - five blocks, before the top's wiring
+     - before the top's wiring
+   * - majolica_bias
+     - 39971 um2
+     - the macro, 266.63 by 149.91 um, with its rings and channels
 
 .. figure:: ref_core.png
 
@@ -460,3 +465,38 @@ temperature law from layout/vtoi_law.py.
 .. figure:: dist_mirror.png
 
    dist_mirror (doc/layout_png.py).
+
+.. figure:: majolica_bias.png
+
+   The macro, majolica_bias (doc/layout_png.py).
+
+Integration
+-----------
+
+The macro's abstract is build/lef/majolica_bias.lef, written from its GDS by
+``make gds`` (CLASS BLOCK, 266.63 by 149.91 um). Every pin is on its own
+metal, and the rest of each layer from nwell to met4 is obstructed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Edge
+     - Layer
+   * - VDD, VSS
+     - top and bottom, on the macro's rings
+     - met4
+   * - VREF
+     - left, at y = 77.31 um
+     - met3
+   * - IOUT0 to IOUT3
+     - bottom, at x = 75.65, 72.35, 69.05 and 65.75 um
+     - met3
+
+The LEF also obstructs met5 over the whole macro, so the chip's supply
+straps must pass around it. A met5 strap across Cf's met4 plate would add
+about 24 fF onto VREF, more than the follower's own coupling budget allows,
+and no figure of this datasheet includes it. The VDD and VSS rings are
+3 um of met4 and can be strapped from the top and bottom edges. VREF and
+the four outputs should leave the macro on their own layer, away from any
+line that follows the rail.

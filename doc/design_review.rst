@@ -332,3 +332,88 @@ on the variant's schematics, as the README's variant table gives them.
        whose diode draws a further quarter unit); the 600 nA row is
        unchanged.
      - row idd at tt: 297 nA.
+
+Review of the drawn blocks and the macro's plan
+-----------------------------------------------
+
+The five drawn blocks were reviewed once more with the psrr bench on edited
+copies of the cells, which raised R21. The plan for the macro was then read
+with the blocks' GDS, and fixed as P1 to P6 before the macro was drawn. The
+figures below are from ``signoff run -j 5 signoff/majolica.toml`` and
+``signoff run signoff/majolica_bias.toml`` on the extracted macro, as the
+README's results table gives them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 32 30 24
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix or reason for none
+     - Covered by
+   * - R21
+     - major
+     - The bias-loop kick's drain junctions stayed on PB after the release.
+       At the 17 kHz worst point the distribution's input diode outweighs any
+       practical bypass, so PB moved by 3.2% of the rail, and the worst
+       rejection fell from 47.1 to 42.3 dB at tt (schematic).
+     - The kick reaches PB through a 0.42/0.5 nfet_01v8 switch on a
+       VDD-powered inverse of DIS, which opens at the release and closes
+       whenever DIS falls. PB then moves by PB_TT of the rail at tt.
+     - row psrr of signoff/majolica_bias.toml (at least 46 dB at every
+       corner, PSRR_WORST worst); the psrr bench prints pb_ripple_pct.
+   * - P1
+     - major
+     - On a flat extraction no xvi is left to carry the resistor's law, so
+       the output currents would lose their temperature law without any row
+       failing.
+     - Both tops take law = 1 and pass it to the vtoi, every bench passes the
+       card's polynomial on its instance of the top, and layout/law.py scales
+       every res_xhigh_po of the flat macro.
+     - iout on the extracted macro against the schematic: 38.0751 against
+       38.0757 nA (ss_cold, 0 C, 1.62 V) and 62.1338 against 62.1765 nA
+       (ff_hot, 70 C, 1.98 V); tests/test_law.py.
+   * - P2
+     - major
+     - The loop benches built the circuit from its blocks and the command
+       benches included the top by path, so those rows would have run a
+       schematic top while called extracted.
+     - The loop benches use majolica_bias_open, drawn and extracted with the
+       macro; command benches take the top from the netlist that signoff
+       hands them; the blocks' own configurations use wrapper decks in
+       benches/blocks/.
+     - tests/test_benches.py, which fails on a bench of signoff/majolica.toml
+       that includes the design by path or instantiates a leaf block.
+   * - P3
+     - major
+     - A kick switch opening at the release would end the kick sooner, and
+       fs, 1.62 V, 0 C already took 2.11 ms.
+     - The switch opening at the release cost nothing measurable (1.897 to
+       1.888 ms on the schematic). The core's discharge after the overshoot
+       was shortened with sense devices of a quarter of the gate area.
+     - ``make crossings`` on the macro, FS_CROSSING at fs, 1.62 V, 0 C;
+       startup_mismatch at ss_cold, MISMATCH_WORST worst of 30 samples.
+   * - P4
+     - minor
+     - The blocks' tightest packing is 246.7 by 135.9 um, and two rings
+       exceed the first area budget; unflipped blocks need long pb and pc
+       routes.
+     - A 40000 um2 budget with the channels stated in the script, and each
+       block turned so that its pins face their partners.
+     - the macro's area (39971 um2); each top net's capacitance against its
+       estimate from ``make wires``.
+   * - P5
+     - minor
+     - A 47 dB budget for the macro's rejection had no allowance for the
+       extraction and no figure at the other corners.
+     - At least 46 dB at every corner on the macro.
+     - row psrr of signoff/majolica_bias.toml.
+   * - P6
+     - minor
+     - The stock flow's met5 straps would cross Cf and add about 24 fF onto
+       VREF, which no row would see.
+     - The LEF obstructs met5 over the whole macro, and the datasheet says
+       so.
+     - signoff's lef check on the macro; the LEF's OBS layers (nwell, li1,
+       met1 to met5, met5 over the whole outline).

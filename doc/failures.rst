@@ -266,9 +266,53 @@ The cause itself stays. A pair well on VDD would couple the rail into
 VREF_CORE through the same capacitance. Once pushed, VREF_CORE returns with
 the core's slowest time constant, about 1 ms at 0 C (M1's transconductance
 at tens of picoamps against about 1 pF), so a smaller overshoot buys little.
-At fs, 1.62 V and 0 C the start-up takes 2.11 ms on the five extracted blocks
-(``make crossings``), 0.11 ms over the startup row's limit. That crossing is
-listed in signoff/pending.
+At fs, 1.62 V and 0 C the start-up took 2.11 ms on the five extracted blocks
+(``make crossings``), 0.11 ms over the startup row's limit.
+
+The kick's switch on PB (below) left the start-up time as it was (1.888 ms
+at fs, 1.62 V, 0 C on the schematic). What the core has to discharge after
+the overshoot was then cut instead. The eight sense devices on VREF_CORE went
+from 4/2 to 2/1, a quarter of their gate area at the same strength, and the
+pull-down's units followed so that it still copies the sense chain. Further
+attempts on the schematic, with the switch in place:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - fs, 1.62 V, 0 C
+     - ss_cold, worst of 30 samples
+     - Kept
+   * - switch only
+     - 1.888 ms
+     - 1.517 ms
+     - 
+   * - core kick held on until the release
+     - 1.916 ms
+     - not run
+     - no, the overshoot stayed at 133%
+   * - bias-loop kick 80/0.5 and 160/0.5
+     - 1.847 and 1.809 ms
+     - 1.477 and 1.590 ms
+     - no
+   * - core kick delayed to 0.3, 0.45 and 0.6 ms
+     - 2.83, 1.83 and 1.89 ms
+     - not run
+     - no
+   * - sense units on VREF_CORE at 2/1
+     - 1.454 ms
+     - 1.336 ms
+     - yes
+   * - sense units at 1/0.5
+     - 1.314 ms
+     - not run
+     - no, matching at l = 0.5 um
+
+With the core kick held back to 0.6 ms the core stayed off, yet VREF_CORE
+still rose from 3 mV to 0.456 V while the follower's common node rose to
+0.91 V, so the lift comes from the follower whatever the start-up does. On
+the drawn macro the crossing now takes 1.66 ms (``make crossings``), and it
+left signoff/pending.
 
 The V-to-I's resistor law could not pass LVS
 ---------------------------------------------
@@ -309,6 +353,64 @@ tap, fixed with p-tap strips in the gaps, and LU.3 on the 16 um stack PFETs,
 fixed by drawing them as 8 um fingers with a well rail above the row. The
 crossing places first followed a Python set's order, so two builds could
 differ; they now come from a fixed list.
+
+The kick's drain junctions on PB
+--------------------------------
+
+The bias-loop kick of eight 40/0.5 low-Vt devices kept its drains on PB after
+the release, and their junctions put a grounded capacitance on the
+distribution's gate line. At the worst point near 17 kHz the input diode's
+transconductance (about 1.5 uS) outweighs any practical bypass to VDD, so PB
+moved by 3.2% of the rail, the OTA tails passed it into the follower's common
+node, and the worst rejection fell to 42.3 dB at tt on the schematic. Fix: the
+kick's drains sit on an inner node that reaches PB through a 0.42/0.5
+nfet_01v8 switch, driven by a VDD-powered inverter on DIS, which opens at the
+release and closes again whenever DIS falls (after a brown-out too). Its gate
+sees the full 1.62 V at sf_cold, and it leaks under a femtoamp at ff_hot. The
+schematic then gives 58.7 dB at tt and 52.4 dB at ss_cold.
+
+Drawing the switch first added two channel tracks, which grew the start-up by
+1.4 um and moved its rails. Fix: the switch's gate and its inner node share
+the tracks of VB and PGC beyond the point where those ports end, and the
+script stops on any overlap of two nets on one track. The shorter sense row
+would have narrowed the block by 12 um and moved the VREF_CORE port, so the
+ring keeps its width and the row sits against the right side.
+
+The macro
+---------
+
+The first tap strip under the VSS ring was 1 um wide and left contacts
+overlapping at the ring's corners. Fix: 0.53 um, as in the blocks. The drop
+of PGC into ref_core came within 1.34 um of ref_core's bypass capacitor
+(capm.11, capm.2b), fixed by moving ref_core 0.4 um further from the drops,
+and the rings' via stacks came within 0.11 um of the block straps, fixed by
+making each stack the strap's width.
+
+Magic's ``port makeall`` turned the lower-case probe labels of the top nets
+into LEF pins and dropped the second VSS and VDD labels. Fix: the LEF script
+makes each port label a port by hand, in the subcircuit's order.
+
+PGC ran beside VB for the whole drop from the start-up into ref_core and
+coupled 6.85 fF onto it. Fix: a VSS line between them, and VSS lines on both
+sides of VB. The vref_core shields were first tied to VSS at several places,
+which would have shorted the supplies under the one-line slip that the
+planted fault shields_vdd makes; every shield is now tied once, to the VSS
+ring at the top. On the start-up as redrawn, its VREF_CORE line ends over the
+V-to-I, and a straight drop to ref_core would have landed on the V-to-I's VSS
+metal; it now jogs through the channel under the start-up with met2 shields
+along it.
+
+With those, the stretch row psrr_100hz read 63.7 dB at ss_cold on the
+extracted macro (``signoff run signoff/majolica.toml``), against 67.6 dB on
+the schematic with the estimated wire loads. PGC carried 11.3 fF to VSS, 9 fF
+of it from the top's wiring, most of that from the VSS guard beside its drop
+and from the start-up's metal under it. PGC is a PMOS gate line, which above
+its pole follows the divider between its capacitance to VDD and to VSS: on
+the schematic, 8 fF more on PGC cost 2.0 dB at 100 Hz and 3.4 dB at the worst
+point at ss_cold. Fix: the drop of PGC runs between two VDD lines up to the
+ring, and the VSS guard stays on the VB side. PGC then carries 4.6 fF to VSS
+and 16.4 fF to VDD, and psrr_100hz reads 65.4 dB at ss_cold (``signoff sim
+signoff/majolica.toml psrr --corner ss_cold``).
 
 Retention variant
 -----------------

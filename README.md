@@ -42,6 +42,7 @@ resistance.
 | vtoi | cells/vtoi.sp | VDD VSS IN FB S NG ID PB PC |
 | dist_mirror | cells/dist_mirror.sp | VDD VSS ID PB PC IOUT0 IOUT1 IOUT2 IOUT3 |
 | majolica_bias | cells/majolica_bias.sp | VDD VSS VREF IOUT0 IOUT1 IOUT2 IOUT3 |
+| majolica_bias_open | cells/majolica_bias_open.sp | VDD VSS VREF FB_FOLLOWER S FB_VTOI IOUT0 IOUT1 IOUT2 IOUT3 |
 
 The follower is a PMOS-input five-transistor OTA in unity gain whose dominant
 pole is Cf (10 pF of cap_mim_m3_1). The V-to-I forces VREF_CORE across a
@@ -58,13 +59,82 @@ Its stack is disabled while a sense chain gated by VREF_CORE and S in series
 outweighs an always-on copy of that chain biased from a pair replica, so the
 stack runs whenever either is low, at any supply ramp.
 
+majolica_bias_open is the same circuit with the follower's and the V-to-I's
+feedback ties opened on pins, for the loop-gain benches. It is drawn by the
+same script as the macro, with the same placement.
+
 ngspice drops the body temperature coefficient of res_xhigh_po, so the vtoi
-scales its resistor's length by its parameter law, the card's body factor,
-which every instance sets from the parameter tj, the junction temperature,
-that every corner sets. The extracted vtoi carries the drawn lengths, so
-layout/vtoi_law.py scales them by the same parameter (`make gds` writes
-build/law/vtoi.spice), and every configuration names that netlist as the
-vtoi's extraction.
+scales its resistor's length by its parameter law, the card's body factor.
+Both tops take law = 1 on their .subckt line and pass it to the vtoi, so LVS
+reads plain sizes, and every bench passes the card's polynomial in tj, the
+junction temperature that every corner sets, on its instance of the top.
+The extracted macro carries the drawn lengths, so layout/law.py scales every
+res_xhigh_po of its flat netlist by the top's law (`make gds` writes
+build/law/majolica_bias.spice and build/law/majolica_bias_open.spice, and
+build/law/vtoi.spice for the V-to-I's own configuration), and every
+configuration names those netlists as the extraction.
+
+## Macro
+
+layout/majolica_bias.py reads the five blocks' GDS, places each as an
+instance and draws only the rings, straight routes, shields and pins. The
+follower sits over the distribution mirror on the left, and the start-up on
+the right over the V-to-I and ref_core. The macro is 266.63 by 149.91 um
+(39971 um2) against the 29073 um2 of its blocks, with a 3 um VDD ring outside
+a 3 um VSS ring on met4, substrate taps under the VSS ring, a 4 um vertical
+channel between the two columns and a horizontal channel of at least 1 um
+under the start-up.
+
+| Block | Orientation | Lower-left corner (um) |
+|---|---|---|
+| dist_mirror | mirrored in x | 7.00, 7.00 |
+| follower | rotated 180 | 7.00, 32.88 |
+| startup | mirrored in x | 135.90, 68.28 |
+| vtoi | mirrored about the diagonal | 135.90, 7.00 |
+| ref_core | as drawn | 215.88, 33.62 |
+
+| Pin | Edge | Layer | Position (um) |
+|---|---|---|---|
+| VDD | bottom and top, on its ring | met4 | labels at x = 137.3 (bottom) and 133.3 (top) |
+| VSS | bottom and top, tabs through the VDD ring | met4 | x = 127.3 to 131.3 (bottom), 123.3 to 127.3 (top) |
+| VREF | left, next to the follower's output | met3 | y = 77.31 |
+| IOUT0 to IOUT3 | bottom, under the mirror's outputs | met3 | x = 75.65, 72.35, 69.05, 65.75 |
+
+Horizontal routes are on met2 and vertical ones on met3. No VDD metal runs
+over or beside vref_core, the follower's output or Cf. vref_core runs between
+VSS shields, every shield tied once to the VSS ring. VB runs between VSS
+lines, and PGC's drop runs between two VDD lines, because capacitance to VDD
+is harmless to a PMOS gate line while capacitance to VSS costs rejection.
+The top nets (vref_core, pgc, vb, s, pb, pc) carry lower-case labels on their
+top metal, so a bench can probe them.
+
+The abstract, build/lef/majolica_bias.lef, is written from the GDS by
+layout/majolica_bias_lef.py through Magic: CLASS BLOCK, each pin on its own
+metal, and obstructions on nwell, li1 and met1 to met4 over the rest. It adds
+an obstruction over the whole macro on met5, so that no chip supply strap
+crosses Cf. One met5 strap across Cf's met4 plate would add about 24 fF onto
+VREF.
+
+`make wires` prints each top net's wiring in the extracted macro less what
+its blocks' own extractions hold, beside the estimate that schematic runs
+carry (benches/wires.inc, switched on with `--at wires=1`).
+
+| Net | Estimate (fF) | Whole net in the macro (fF) | In the blocks (fF) | Top wiring (fF) | Whole net to VSS / VDD (fF) |
+|---|---|---|---|---|---|
+| vref_core | 12.0 | 128.8 | 107.5 | 21.3 | 66.6 / 0.1 |
+| pgc | 4.0 | 23.6 | 9.4 | 14.2 | 4.6 / 16.4 |
+| vb | 4.0 | 23.4 | 7.5 | 15.9 | 19.1 / 1.3 |
+| s | 5.6 | 100.6 | 71.4 | 29.2 | 31.0 / 2.6 |
+| pb | 21.6 | 122.3 | 79.4 | 42.9 | 28.8 / 51.1 |
+| pc | 16.0 | 63.6 | 51.8 | 11.8 | 16.7 / 28.7 |
+| ng | 0.8 | 51.0 | 51.0 | 0.0 | inside the V-to-I |
+
+Every top net but pc is over its estimate, vref_core by 9 fF, s by 24 fF and pb
+by 21 fF. Most of pb's and pc's capacitance is to VDD, where it does no harm,
+and vref_core has 0.1 fF to VDD. The rejection shows what the extra wiring
+costs: the worst figure at tt is 56.2 dB on the extracted macro against
+58.7 dB on the schematic with the estimates (figures from `make wires` and the
+runs named under Results).
 
 ## Results
 
