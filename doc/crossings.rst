@@ -29,35 +29,35 @@ final value, anywhere in the run.
      - VREF_CORE overshoot (%)
    * - tt
      - 10 us / 100 us / 1 ms / 10 ms
-     - 0.159 / 0.205 / 0.727 / 6.25
-     - 1.41 / 1.41 / 1.40 / 0.83
-     - 0.391 / 0.348 / 0 / 0
-     - 50 / 50 / 49 / 11
+     - 0.159 / 0.209 / 0.731 / 6.26
+     - 1.42 / 1.42 / 1.42 / 0.84
+     - 0.391 / 0.352 / 0 / 0
+     - 50 / 50 / 50 / 12
    * - ss_cold
      - 10 us / 100 us / 1 ms / 10 ms
-     - 0.544 / 0.577 / 1.11 / 7.79
-     - 1.82 / 1.82 / 1.81 / 1.03
-     - 1.53 / 1.47 / 1.15 / 0
-     - 106 / 106 / 106 / 81
+     - 0.548 / 0.576 / 1.12 / 7.98
+     - 1.83 / 1.83 / 1.82 / 0.96
+     - 1.4 / 1.33 / 1.02 / 0
+     - 108 / 108 / 108 / 85
    * - sf_cold
      - 10 us / 100 us / 1 ms / 10 ms
-     - 0.258 / 0.317 / 1.07 / 7.96
-     - 1.27 / 1.27 / 1.27 / 1.12
-     - 0.567 / 0.536 / 0.395 / 0
-     - 29 / 29 / 29 / 26
+     - 0.268 / 0.324 / 1.08 / 8
+     - 1.28 / 1.28 / 1.28 / 1.11
+     - 0.576 / 0.542 / 0.4 / 0
+     - 31 / 31 / 31 / 27
    * - ff_hot
      - 10 us / 100 us / 1 ms / 10 ms
-     - 0.069 / 0.112 / 0.535 / 5.04
-     - 0.80 / 0.88 / 0.85 / 0.67
-     - 0.245 / 0.196 / 0 / 0
-     - 15 / 16 / 0 / 0
+     - 0.0691 / 0.114 / 0.537 / 5.02
+     - 0.80 / 0.88 / 0.86 / 0.66
+     - 0.247 / 0.199 / 0 / 0
+     - 16 / 17 / 0 / 0
 
 A release fraction above one means that VREF_CORE and S are both above
 their final values at the release. The overshoot and its cause at ss_cold are
 described in "Design failures". The circuit starts at
 every rate and corner, and DIS ends high in every run. After a fast ramp the
 settling is bounded by the startup row (2 ms from the start of a 100 us
-ramp), and at ss_cold it takes up to 1.53 ms after a 10 us ramp.
+ramp), and at ss_cold it takes up to 1.40 ms after a 10 us ramp.
 
 Paused ramps
 ------------
@@ -73,20 +73,20 @@ ramp_pause_release judge the same pause on the 10 ms ramp in CI.
      - Pause at 0.6 / 0.9 / 1.2 / 1.5 V: release fraction
      - Settling after the ramp (ms)
    * - tt
-     - 1.36 / 1.01 / 1.10 / 1.40
+     - 1.37 / 1.01 / 1.10 / 1.42
      - 0 / 0 / 0 / 0
    * - ss_cold
-     - 1.80 / 1.76 / 0.92 / 1.81
-     - 1.15 / 0.844 / 0 / 0
+     - 1.81 / 1.79 / 0.92 / 1.82
+     - 1.02 / 0.755 / 0 / 0
    * - sf_cold
-     - 1.27 / 1.27 / 0.81 / 1.27
-     - 0.386 / 0.380 / 0 / 0
+     - 1.28 / 1.28 / 0.81 / 1.28
+     - 0.39 / 0.385 / 0 / 0
    * - ff_hot
-     - 0.75 / 0.75 / 0.85 / 0.85
+     - 0.75 / 0.75 / 0.86 / 0.86
      - 0 / 0 / 0 / 0
 
-At ss_cold with the pause at 0.6 or 0.9 V, the start-up releases at 4.09 and
-4.00 ms, at the ramp's end (4.0 ms), and VREF settles 1.15 and 0.84 ms after
+At ss_cold with the pause at 0.6 or 0.9 V, the start-up releases at 4.11 and
+3.99 ms, at the ramp's end (4.0 ms), and VREF settles 1.02 and 0.75 ms after
 that end. That is longer than the 0.5 ms that the paused-ramp row asks on the
 10 ms ramp, and within the 2 ms of the startup row. No pause leaves the
 circuit stuck.
@@ -110,27 +110,27 @@ ramp_record`` and ``brownout``).
    * - tt
      - 1.10
      - 0
-     - 0.92
-     - 0.143
+     - 1.03
+     - 0.14
    * - ss_cold
-     - 1.55
-     - 0.719
-     - 1.81
-     - 0.892
+     - 1.58
+     - 0.659
+     - 1.82
+     - 0.774
    * - sf_cold
-     - 1.27
-     - 0.413
-     - 1.16
-     - 0.151
+     - 1.28
+     - 0.414
+     - 1.19
+     - 0.147
    * - ff_hot
      - 0.94
      - 0
      - 0.90
-     - 0.093
+     - 0.0907
 
 At ss_cold the circuit rides through the brown-out without a new release
-(its last release is the one at power-up, 0.58 ms), and VREF is back within
-1% 0.89 ms after the supply returns. Every case recovers.
+(its last release is the one at power-up, 0.57 ms), and VREF is back within
+1% 0.77 ms after the supply returns. Every case recovers.
 
 Crossings
 ---------

@@ -377,10 +377,10 @@ Noise
 -----
 
 ngspice's devices are silent in a transient run, so the output noise is an
-estimate from .noise at tt, with the five blocks extracted (``make
-noise``, which runs bench noise of signoff/noise/noise.toml). ngspice keeps a
-behavioural resistor silent unless ``enable_noisy_r`` is set before the deck
-is read, and res_xhigh_po's body is one, so that configuration sets it.
+estimate from .noise at tt, on the extracted macro (``make noise``, which runs
+bench noise of signoff/noise/noise.toml). ngspice keeps a behavioural
+resistor silent unless ``enable_noisy_r`` is set before the deck is read, and
+res_xhigh_po's body is one, so that configuration sets it.
 
 .. list-table::
    :header-rows: 1
@@ -388,22 +388,24 @@ is read, and res_xhigh_po's body is one, so that configuration sets it.
    * - Figure at VREF
      - Value
    * - Integrated, 1 Hz to 10 MHz
-     - 52.3 uV rms
+     - 52.8 uV rms
    * - Density at 10 Hz
      - 1210 nV/sqrt(Hz)
    * - Density at 1 kHz
      - 639 nV/sqrt(Hz)
    * - Density at 100 kHz
-     - 12.0 nV/sqrt(Hz)
+     - 12.1 nV/sqrt(Hz)
 
-The follower contributes 50 % of the noise power and the core 46 %. The largest
-single contributor is the core's native device (37.5 %), followed by the four
-sink units of the follower's mirror (4.2 % each). No device gives negative
-noise. The V-to-I's resistor makes noise at the expected 4kTR: its bodies give
-1315 times the power of its heads, a quarter of the four-segment string's
-ratio, since sixteen segments have four times the heads. It gives 0.42 % of
-the noise power at VREF and 0.18 % at IOUT0's load, where the total is
-368 uV rms.
+The macro's netlist is flat, so a device is counted to a block by the block's
+inner nets that it touches (xcore_a, xfol_mirror), and devices on top nets
+alone are counted apart. The follower's devices give 47.6 % of the noise
+power, the core's 38.6 % and devices on top nets alone 11.1 %, most of it
+the core's diode M1, which sits between vref_core and VSS. The largest single
+contributor is the core's native device (37.9 %), followed by the four sink
+units of the follower's mirror (4.1 % each). No device gives negative noise.
+The V-to-I's resistor makes noise at the expected 4kTR: its bodies give 1315
+times the power of its heads. It gives 0.45 % of the noise power at VREF and
+0.20 % at IOUT0's load, where the total is 362 uV rms.
 
 Layout
 ------
