@@ -108,6 +108,12 @@ is harmless to a PMOS gate line while capacitance to VSS costs rejection.
 The top nets (vref_core, pgc, vb, s, pb, pc) carry lower-case labels on their
 top metal, so a bench can probe them.
 
+Three departures from the wiring rules remain. pb crosses pc once in the
+vertical channel. pgc and vb cross the start-up's own pin lines within its
+pin field. The routes that leave the start-up (pgc, vb, s and pb) and
+vref_core's route from the follower each run on from a pin line before their
+one bend.
+
 The abstract, build/lef/majolica_bias.lef, is written from the GDS by
 layout/majolica_bias_lef.py through Magic: CLASS BLOCK, each pin on its own
 metal, and obstructions on nwell, li1 and met1 to met4 over the rest. It adds
