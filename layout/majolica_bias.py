@@ -12,10 +12,16 @@ INSET = 0.4
 EDGE = 2 * RING + RING_GAP + INSET
 TAP = (RING + RING_GAP + 1.2, RING + RING_GAP + 1.73)
 
+# mirror's PB and PC labels, right of the follower's PC label
+MIRROR_PORTS = 1.655
+
 # channels: 4.0 um wide between the follower and the start-up's column, and under the start-up
 # the column's spare height, 7.5 um over the V-to-I with the blocks as drawn, at least CHANNEL_H
 CHANNEL_V = 4.0
 CHANNEL_H = 1.0
+
+# first start-up drop, inside the block's right edge
+DROP_INSET = 3.41
 
 # routes: horizontal met2, vertical met3, at minimum width on a via-pad pitch
 TRACK = 0.8
@@ -36,7 +42,7 @@ class Block:
         self.top = cell.top
         self.cell = cell.layout.cell(name)
         self.turn = db.DTrans(orientation)
-        self.pins = {}
+        self.pins, self.labels = {}, {}
         for text_layer, metal in LABELS.items():
             index = self.layout.find_layer(*text_layer)
             if index is None:
@@ -45,6 +51,7 @@ class Block:
                 text = shape.text
                 spot = db.Region(db.Box(text.x - 1, text.y - 1, text.x + 1, text.y + 1))
                 self.pins[text.string] = self.metal(metal).interacting(spot)
+                self.labels[text.string] = shape.dtext.position()
         self.outline = self.cell.dbbox().transformed(self.turn)
 
     def metal(self, name):
@@ -55,6 +62,13 @@ class Block:
         self.box = self.cell.dbbox().transformed(self.trans)
         self.top.insert(db.DCellInstArray(self.cell.cell_index(), self.trans))
         return self
+
+    def offset(self, name):
+        """A port label's place from the block's lower left corner, before placement."""
+        return self.turn * self.labels[name] - self.outline.p1
+
+    def spot(self, name):
+        return self.trans * self.labels[name]
 
     def region(self, name):
         return self.pins[name].transformed(self.trans.to_itype(self.layout.dbu))
@@ -117,8 +131,11 @@ def build(name, folder, opened):
     core = Block(cell, folder, "ref_core", db.DTrans.R0)
 
     # floorplan: follower over the mirror on the left, start-up over the V-to-I and ref_core on the right
-    mirror.place(EDGE, EDGE)
-    follower.place(EDGE, mirror.box.top)
+    # The mirror is placed by the follower's PC label, so a larger follower pushes it right and the
+    # follower's VDD, PB and PC still drop onto the same places of the mirror's ports.
+    shift = snap(follower.offset("PC").x + MIRROR_PORTS - mirror.offset("PC").x)
+    mirror.place(EDGE + max(shift, 0.0), EDGE)
+    follower.place(EDGE + max(-shift, 0.0), mirror.box.top)
     column_top = follower.box.top
     channel = follower.box.right
     x0 = channel + CHANNEL_V
@@ -128,14 +145,15 @@ def build(name, folder, opened):
         raise SystemExit("majolica_bias: the V-to-I does not fit under the start-up")
 
     # start-up ports: one drop each on its right edge, the lowest port's drop nearest the block,
-    # vb between two VSS lines to keep the ripple of pgc and s off it
-    lines = {net: startup.pin(net.upper()) for net in ("pgc", "vb", "s", "pb")}
+    # vb between two VSS lines to keep the ripple of pgc and s off it. The drops are set from the
+    # outline and each stub starts at its port's label, because a port's track inside the block ends
+    # at its last device, and short of the label when the port has none.
+    ports = {net: startup.spot(net.upper()) for net in ("pgc", "vb", "s", "pb")}
     order = ["pgc", "guard_pgc", "vb", "guard_s", "s", "pb"]
-    drop = {net: snap(lines["pgc"].left + 0.3 + TRACK * k) for k, net in enumerate(order)}
-    for net, line in lines.items():
-        if drop[net] + 0.2 > line.right:
-            box("met2", line.right - 0.1, line.bottom, drop[net] + 0.2, line.top)
-        lift(drop[net], line.center().y)
+    drop = {net: snap(startup.box.right - DROP_INSET + TRACK * k) for k, net in enumerate(order)}
+    for net, port in ports.items():
+        box("met2", min(port.x, drop[net]) - 0.2, port.y - 0.2, max(port.x, drop[net]) + 0.2, port.y + 0.2)
+        lift(drop[net], port.y)
     width = snap(max(startup.box.right, drop["pb"] + 0.5, channel) + EDGE)
     height = snap(column_top + EDGE)
 
@@ -155,13 +173,13 @@ def build(name, folder, opened):
     for net in ("pgc", "vb"):
         pad = core.pin(net.upper())
         y = snap(pad.center().y)
-        vline(drop[net], y, lines[net].center().y)
+        vline(drop[net], y, ports[net].y)
         lift(drop[net], y)
         hline(y, pad.left, drop[net])
         label("met3", net, drop[net], y + 1.0)
     vb_y, pgc_y = snap(core.pin("VB").center().y), snap(core.pin("PGC").center().y)
     guard_y = snap((vb_y + pgc_y) / 2)
-    guard_top = lines["vb"].center().y - 0.6
+    guard_top = ports["vb"].y - 0.6
     vline(drop["guard_pgc"], guard_y - 0.25, guard_top)
     vline(drop["guard_s"], vb_y - 1.0, guard_top)
     for net in ("guard_pgc", "guard_s"):
@@ -169,16 +187,16 @@ def build(name, folder, opened):
     lift(drop["guard_pgc"], guard_y)
     hline(guard_y, core.pin("PGC").right + 0.4, drop["guard_pgc"])
 
-    vline(drop["s"], s_y, lines["s"].center().y)
+    vline(drop["s"], s_y, ports["s"].y)
     lift(drop["s"], s_y)
     hline(s_y, s_x, drop["s"])
     via(s_x, s_y, "met1", "met2")
-    vline(drop["pb"], pb_y, lines["pb"].center().y)
+    vline(drop["pb"], pb_y, ports["pb"].y)
     lift(drop["pb"], pb_y)
     hline(pb_y, id_pin.left, drop["pb"])
     label("met3", "pb", drop["pb"], pb_y + 1.0)
     if opened:
-        vline(drop["s"], lines["s"].center().y, height)
+        vline(drop["s"], ports["s"].y, height)
         label("met3", "S", drop["s"], height - 0.2)
     else:
         label("met3", "s", drop["s"], s_y + 1.0)
