@@ -31,6 +31,7 @@ SUPPLY_NOMINAL = 1.8
 REFERENCE_TEMPERATURE = 27.0
 RAMP_S = 100e-6
 TONE_V = 0.01
+SETTLE_MAX_S = 0.05
 HIGH_HZ = 1e6
 MIRROR = 1.0
 
@@ -384,8 +385,10 @@ def run_model(folder, params, points, corner_supply, corner_temperature):
     (folder / "iverilog.log").write_text(build.stdout + build.stderr)
     if build.returncode != 0:
         raise MeasureError(f"iverilog exited {build.returncode}")
-    # the slow pole settles within 20 time constants
-    settle_s = max(20 / (2 * math.pi * slow_hz), 20e-6)
+    # the slow pole settles within 20 time constants, but at most 50 ms: where the worst point sits
+    # near 1 kHz (ss_cold) that pole falls near 10 Hz, and 20 of its time constants would take
+    # seconds of 15.6 ns steps; the tones are then read after at least four time constants
+    settle_s = min(max(20 / (2 * math.pi * slow_hz), 20e-6), SETTLE_MAX_S)
     run = subprocess.run(
         ["vvp", "-n", str(folder / "probe.vvp"), f"+points={folder / 'points.txt'}",
          f"+tones={folder / 'tones.txt'}", f"+out={folder / 'probe.txt'}", f"+supply={corner_supply}",

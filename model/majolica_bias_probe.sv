@@ -55,6 +55,8 @@ module majolica_bias_probe;
 
         file = $fopen(points_file, "r");
         if (file == 0) $fatal(1, "cannot read %s", points_file);
+        // the power-up's own step through the ripple filter must have died away too
+        wait_s(settle_s);
         while ($fscanf(file, "%f %f\n", point_temperature, point_supply) == 2) begin
             // only a new supply needs the ripple filter to settle
             dut.tj = point_temperature;
