@@ -309,7 +309,7 @@ Icarus and compares VREF at the 39 other points of the 0 to 70 C sweeps at
 1.62, 1.8 and 1.98 V, and the output current at the far end of the
 temperature range.
 
-.. list-table:: Model against transistors (``signoff run -j 4 signoff/majolica.toml``, five blocks extracted)
+.. list-table:: Model against transistors (``signoff sim -j 4 signoff/majolica.toml model --corner tt,ss_cold,sf_cold,ff_hot``, extracted macro)
    :header-rows: 1
 
    * - Figure
@@ -319,46 +319,53 @@ temperature range.
      - ff_hot
    * - Worst VREF difference (mV)
      - 0.015
-     - 0.013
+     - 0.030
      - 0.015
      - 0.015
    * - Start-up delay, model and transistors (ms)
-     - 0.358, 0.358
-     - 1.473, 1.473
-     - 0.537, 0.536
-     - 0.215, 0.214
+     - 0.362, 0.362
+     - 1.335, 1.335
+     - 0.542, 0.542
+     - 0.218, 0.217
    * - Rejection at 100 Hz, model and transistors (dB)
-     - 70.4, 71.7
-     - 71.2, 65.5
-     - 70.1, 70.4
-     - 70.8, 71.3
+     - 71.2, 71.6
+     - 49.9, 65.4
+     - 69.7, 70.3
+     - 70.9, 71.3
    * - Rejection at the worst point, model and transistors (dB)
-     - 42.2, 42.2
-     - 43.2, 43.2
-     - 44.4, 44.4
-     - 44.1, 44.1
+     - 56.1, 56.1
+     - 49.8, 49.8
+     - 56.9, 56.9
+     - 56.4, 56.4
    * - Worst point's frequency (kHz)
+     - 22.4
+     - 1
      - 15.8
-     - 15.8
-     - 17.8
      - 28.2
    * - Rejection at 1 MHz, model and transistors (dB)
-     - 69.0, 69.0
-     - 72.0, 72.0
-     - 72.2, 72.2
-     - 66.7, 66.7
+     - 69.6, 69.6
+     - 70.5, 70.5
+     - 70.0, 70.0
+     - 69.1, 69.1
    * - Output current at the far temperature, difference (%)
-     - 0.19 (70 C)
-     - 0.41 (70 C)
-     - 0.31 (70 C)
-     - 0.15 (0 C)
+     - 0.23 (70 C)
+     - 0.32 (70 C)
+     - 0.36 (70 C)
+     - 0.21 (0 C)
 
 The start-up delay agrees by construction on the 100 us ramp that it is fitted
-on. The 100 Hz rejection comes from the zero and the static supply slope, and
-at ss_cold it reads 5.7 dB better than the transistors, whose rejection
-already falls below 1 kHz there. Between the worst point and about 1.5 MHz
+on. At tt, sf_cold and ff_hot the worst point lies between 15 and 30 kHz, and
+the model's 100 Hz rejection is within 0.7 dB of the transistors'. At ss_cold
+the worst point moves down to 1 kHz, where the core's picoamp nodes pass the
+rail, and the fitted slow pole falls near 11 Hz, so the model reads 49.9 dB
+at 100 Hz against 65.4 dB on the transistors. There the model is pessimistic
+by up to 15.5 dB below the worst point, which a chip simulation should
+allow for. The model bench lets the ripple filter settle for at most 50 ms at
+each supply and before each tone, which is four time constants of that pole.
+Between the worst point and about 1.5 MHz
 the model follows the transistors within about 2 dB (read from each corner's
-fitted zero and poles against its rejection sweep, not played in Icarus).
+fitted zero and poles against its rejection sweep on the five extracted
+blocks, not played in Icarus and not read again on the macro).
 Above about 3 MHz the transistors' rejection levels off near 72 dB while the
 model's keeps rising at 20 dB a decade, so there the model is optimistic, by
 13 to 19 dB at 10 MHz. The fit is exact at 1 MHz only when STEP_NS is 16 ns or
