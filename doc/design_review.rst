@@ -360,9 +360,9 @@ README's results table gives them.
        rejection fell from 47.1 to 42.3 dB at tt (schematic).
      - The kick reaches PB through a 0.42/0.5 nfet_01v8 switch on a
        VDD-powered inverse of DIS, which opens at the release and closes
-       whenever DIS falls. PB then moves by PB_TT of the rail at tt.
+       whenever DIS falls. At the worst point PB then moves by 0.76% of the rail at tt, against 3.5% before.
      - row psrr of signoff/majolica_bias.toml (at least 46 dB at every
-       corner, PSRR_WORST worst); the psrr bench prints pb_ripple_pct.
+       corner, 49.8 dB worst, at ss_cold); the psrr bench prints pb_ripple_pct.
    * - P1
      - major
      - On a flat extraction no xvi is left to carry the resistor's law, so
@@ -392,8 +392,8 @@ README's results table gives them.
      - The switch opening at the release cost nothing measurable (1.897 to
        1.888 ms on the schematic). The core's discharge after the overshoot
        was shortened with sense devices of a quarter of the gate area.
-     - ``make crossings`` on the macro, FS_CROSSING at fs, 1.62 V, 0 C;
-       startup_mismatch at ss_cold, MISMATCH_WORST worst of 30 samples.
+     - ``make crossings`` on the macro, 1.66 ms at fs, 1.62 V, 0 C;
+       startup_mismatch at ss_cold, 1.48 ms worst of 30 samples.
    * - P4
      - minor
      - The blocks' tightest packing is 246.7 by 135.9 um, and two rings

@@ -144,57 +144,68 @@ runs named under Results).
 
 ## Results
 
-Each row has two figures at its worst corner. The extracted figure comes from
-`signoff run -j 4 signoff/majolica.toml`, in which all five blocks are their
-extracted layouts (the V-to-I's with its resistor law) and the top carries
-its estimated wire loads. The schematic figure comes from `signoff sim -j 4
-signoff/majolica.toml top tc line psrr iout compliance loop_follower
-loop_vtoi ramp --schematic`, and for vref_sigma from the mismatch bench with
-`--samples 30 --corner tt --schematic`, in which every block is its
-schematic. The corners are the four locked ones: tt (1.8 V, 27 C), ss_cold
-and sf_cold (1.62 V, 0 C, passives high) and ff_hot (1.98 V, 70 C, passives
-low). The typical column is the extracted run.
+Every row runs on the extracted macro: the flat netlist of the drawn
+majolica_bias, with the resistor's law put back by layout/law.py, and its
+open twin for the two loop rows. The macro's figures come from `signoff run
+-j 6 signoff/majolica.toml --only spec` (every row, 20 of 20 met) on the
+macro as merged at the end of this work, and the faults from `signoff run
+-j 4 signoff/majolica.toml --only faults` (3 of 3 caught) on the same
+clean macro. The five-block figures are those that this table replaces: all
+five blocks extracted under a schematic top with estimated wire loads, and
+the start-up before its kick switch. The schematic figure comes from
+`signoff sim -j 3 signoff/majolica.toml top tc line psrr iout compliance
+loop_follower loop_vtoi ramp --schematic --at wires=1`, and for vref_sigma
+from the mismatch bench with `--samples 30 --corner tt --schematic --at
+wires=1`, in which every block is its schematic and the top carries the
+estimated wire loads of benches/wires.inc. The corners are the four locked
+ones: tt (1.8 V, 27 C), ss_cold and sf_cold (1.62 V, 0 C, passives high) and
+ff_hot (1.98 V, 70 C, passives low). The typical column is the macro's.
 
-| Row | Limit | tt | Schematic, worst | Extracted, worst |
-|---|---|---|---|---|
-| function_tt, output error at typical | at most 10 % | 5.15 % | 5.15 % (tt) | 5.15 % (tt) |
-| function, output error | at most 40 % | 5.15 % | 24.4 % (ff_hot) | 24.3 % (ff_hot) |
-| startup, VREF within 1% after a 100 us ramp | at most 2 ms | 0.45 ms | 1.41 ms (ss_cold) | 1.57 ms (ss_cold) |
-| idd, supply current, outputs loaded | at most 600 nA | 311 nA | 311 nA (tt) | 311 nA (tt) |
-| tc, VREF box TC 0 to 70 C | at most 200 ppm/C | 38.5 ppm/C | 47.9 ppm/C (ss_cold) | 48.8 ppm/C (ss_cold) |
-| line, buffered VREF | at most 0.5 %/V | 0.117 %/V | 0.149 %/V (ff_hot) | 0.136 %/V (ff_hot) |
-| psrr, worst 10 Hz to 10 MHz | at least 34 dB | 42.2 dB | 42.3 dB (tt) | 42.2 dB (tt) |
-| psrr_100hz (stretch) | at least 65 dB | 71.7 dB | 67.7 dB (ss_cold) | 65.5 dB (ss_cold) |
-| vref_sigma, VREF pin, 30 fixed-seed samples | at most 0.03 | 0.0057 | 0.0078 (tt) | 0.0057 (tt) |
-| iout_low, 1.62 and 1.98 V, 0 and 70 C | at least 30 nA | 44.3 nA | 38.1 nA (ss_cold, 0 C, 1.62 V) | 38.1 nA (ss_cold, 0 C, 1.62 V) |
-| iout_high, 1.62 and 1.98 V, 0 and 70 C | at most 70 nA | 53.1 nA | 62.2 nA (ff_hot, 70 C, 1.98 V) | 62.2 nA (ff_hot, 70 C, 1.98 V) |
-| compliance, 0.2 to 1.4 V at 1.62 V (stretch) | at most 2 % | 0.15 % | 0.17 % (tt) | 0.24 % (ff_hot) |
-| pm_follower | at least 50 deg | 79.6 deg | 72.0 deg (ss_cold) | 73.1 deg (ss_cold) |
-| pm_vtoi | at least 50 deg | 77.8 deg | 77.6 deg (tt) | 77.8 deg (tt) |
-| ramp_slow_settle, VREF within 1% after a 10 ms ramp to 1.62 V ends | at most 0.5 ms | 0 ms | 0 ms | 0 ms |
-| ramp_slow_release, lower of VREF_CORE and S at release over final, 30 samples at tt | at least 0.5 | 0.803 | 0.778 (tt) | 0.803 (tt) |
-| ramp_slow_release_corners, the same at the four corners, nominal draw | at least 0.5 | 0.820 | not run | 0.666 (ff_hot) |
-| startup_mismatch, the startup row in 30 samples at ss_cold | at most 2 ms | ss_cold only | 1.48 ms (ss_cold) | 1.69 ms (ss_cold) |
-| ramp_pause_settle, the same ramp paused 3 ms at 0.6 to 1.5 V | at most 0.5 ms | 0 ms | 0 ms | 0 ms |
-| ramp_pause_release | at least 0.5 | 0.815 | 0.658 (ff_hot) | 0.668 (ff_hot) |
-| model_vref, model VREF against the transistors | at most 2 mV | 0.015 mV | not run | 0.015 mV (ff_hot) |
-| model_bench, failures in the model's testbench | none | 0 | model only | 0 (one run) |
+| Row | Limit | tt | Schematic, worst | Five blocks, worst | Macro, worst |
+|---|---|---|---|---|---|
+| function_tt, output error at typical | at most 10 % | 5.15 % | 5.15 % (tt) | 5.15 % (tt) | 5.15 % (tt) |
+| function, output error | at most 40 % | 5.15 % | 24.3 % (ff_hot) | 24.3 % (ff_hot) | 24.3 % (ff_hot) |
+| startup, VREF within 1% after a 100 us ramp | at most 2 ms | 0.45 ms | 1.26 ms (ss_cold) | 1.57 ms (ss_cold) | 1.44 ms (ss_cold) |
+| idd, supply current, outputs loaded | at most 600 nA | 310 nA | 310 nA (tt) | 311 nA (tt) | 310 nA (tt) |
+| tc, VREF box TC 0 to 70 C | at most 200 ppm/C | 38.5 ppm/C | 47.9 ppm/C (ss_cold) | 48.8 ppm/C (ss_cold) | 48.8 ppm/C (ss_cold) |
+| line, buffered VREF | at most 0.5 %/V | 0.117 %/V | 0.149 %/V (ff_hot) | 0.136 %/V (ff_hot) | 0.136 %/V (ff_hot) |
+| psrr, worst 10 Hz to 10 MHz | at least 34 dB | 56.1 dB | 52.4 dB (ss_cold) | 42.2 dB (tt) | 49.8 dB (ss_cold) |
+| psrr_100hz (stretch) | at least 65 dB | 71.6 dB | 67.6 dB (ss_cold) | 65.5 dB (ss_cold) | 65.4 dB (ss_cold) |
+| vref_sigma, VREF pin, 30 fixed-seed samples | at most 0.03 | 0.0071 | 0.0089 (tt) | 0.0057 (tt) | 0.0071 (tt) |
+| iout_low, 1.62 and 1.98 V, 0 and 70 C | at least 30 nA | 44.3 nA | 38.1 nA (ss_cold, 0 C, 1.62 V) | 38.1 nA (ss_cold, 0 C, 1.62 V) | 38.1 nA (ss_cold, 0 C, 1.62 V) |
+| iout_high, 1.62 and 1.98 V, 0 and 70 C | at most 70 nA | 52.9 nA | 62.2 nA (ff_hot, 70 C, 1.98 V) | 62.2 nA (ff_hot, 70 C, 1.98 V) | 62.1 nA (ff_hot, 70 C, 1.98 V) |
+| compliance, 0.2 to 1.4 V at 1.62 V (stretch) | at most 2 % | 0.15 % | 0.17 % (tt) | 0.24 % (ff_hot) | 0.22 % (ff_hot) |
+| pm_follower | at least 50 deg | 79.6 deg | 67.1 deg (ss_cold) | 73.1 deg (ss_cold) | 69.2 deg (ss_cold) |
+| pm_vtoi | at least 50 deg | 77.1 deg | 76.9 deg (tt) | 77.8 deg (tt) | 77.1 deg (tt) |
+| ramp_slow_settle, VREF within 1% after a 10 ms ramp to 1.62 V ends | at most 0.5 ms | 0 ms | 0 ms | 0 ms | 0 ms |
+| ramp_slow_release, lower of VREF_CORE and S at release over final, 30 samples at tt | at least 0.5 | 0.787 | 0.778 (tt) | 0.803 (tt) | 0.787 (tt) |
+| ramp_slow_release_corners, the same at the four corners, nominal draw | at least 0.5 | 0.823 | 0.643 (ff_hot) | 0.666 (ff_hot) | 0.652 (ff_hot) |
+| startup_mismatch, the startup row in 30 samples at ss_cold | at most 2 ms | ss_cold only | 1.34 ms (ss_cold) | 1.69 ms (ss_cold) | 1.48 ms (ss_cold) |
+| ramp_pause_settle, the same ramp paused 3 ms at 0.6 to 1.5 V | at most 0.5 ms | 0 ms | 0 ms | 0 ms | 0 ms |
+| ramp_pause_release | at least 0.5 | 0.818 | 0.644 (ff_hot) | 0.668 (ff_hot) | 0.655 (ff_hot) |
+| model_vref, model VREF against the transistors | at most 2 mV | 0.015 mV | not run | 0.015 mV (ff_hot) | 0.030 mV (ss_cold) |
+| model_bench, failures in the model's testbench | none | 0 | model only | 0 (one run) | 0 (one run) |
 
 The iout_high row's typical figure is the highest of its 0 and 70 C points.
-The row ramp_slow_release_corners was added after that run, because the
-row ramp_slow_release with samples runs at tt alone; its figures come from
-`signoff sim -j 4 signoff/majolica.toml ramp --samples 0 --at vdd=1.62 --at
-tramp=10m` on the five extracted blocks, and it was not run on the
-schematics.
-Against the two-block figures that this table replaces (ref_core and follower
-extracted, the other blocks schematics), the worst supply rejection fell from
-49.1 to 42.2 dB, most of it (4.8 dB at tt on the schematic) from the start-up's
-wider bias-loop kick, and the start-up at ss_cold moved from 1.52 to 1.57 ms;
-"Design failures" in doc/failures.rst gives both. Each drawn block has its own
-configuration, with one row on that block alone and the other blocks from
-their schematics, and every one ends in SIGNOFF PASS in `signoff run -j 4
-signoff/NAME.toml` (zero DRC errors in KLayout's and Magic's decks, an LVS
-match).
+The output currents on the extracted macro agree with the schematic within
+0.07% at the ends of the temperature range (38.0751 against 38.0757 nA at
+ss_cold, 0 C, 1.62 V, and 62.1338 against 62.1765 nA at ff_hot, 70 C,
+1.98 V), so the resistor's law survives the flat extraction. The worst
+rejection rose from 42.2 dB (tt) on the five blocks to 49.8 dB (ss_cold) on
+the macro, because the start-up's kick no longer leaves its junctions on pb:
+at the worst point pb now moves by 0.63 to 0.78% of the rail at tt, sf_cold
+and ff_hot, against 3.5 to 3.9% before (pb_ripple_pct of the psrr bench). At
+ss_cold the worst point moved down to 1 kHz, where pb moves by 0.08%. The macro's own configuration, signoff/majolica_bias.toml, holds the
+rejection to at least 46 dB at every corner, and its planted fault
+shields_vdd, vref_core's shields tied to VDD instead of VSS, brings it to
+33.1 dB at ss_cold, where the row catches it.
+
+Each drawn block has its own configuration, with one row on that block alone
+under the schematic top with estimated wire loads (`at = {wires = 1}`), and
+every one ends in SIGNOFF PASS in `signoff run signoff/NAME.toml` (zero DRC
+errors in KLayout's and Magic's decks, an LVS match). The figures below are
+from those configurations before the macro was drawn, and the start-up's from
+its redrawn layout.
 
 | Block | Area | Row | tt | Worst |
 |---|---|---|---|---|
@@ -203,23 +214,22 @@ match).
 | follower | 13743 um2 | follower_pm, at least 50 deg | 79.5 deg | 71.3 deg (ss_cold) |
 | vtoi | 2709 um2 | vtoi_pm, at least 50 deg | 77.4 deg | 77.4 deg (tt) |
 | dist_mirror | 2564 um2 | mirror_compliance, 0.2 to 1.4 V at 1.62 V, at most 2 % | 0.15 % | 0.24 % (ff_hot) |
-| total | 29073 um2 | five blocks, before the top's wiring | | |
+| five blocks | 29073 um2 | before the top's wiring | | |
+| majolica_bias | 39971 um2 | psrr on the macro, at least 46 dB | 56.1 dB | 49.8 dB (ss_cold) |
 
 The layouts are doc/ref_core.png, doc/startup.png, doc/follower.png,
-doc/vtoi.png and doc/dist_mirror.png, drawn by doc/layout_png.py. Power-up
-at four ramp rates, paused and stalled ramps, the brown-out and the
-crossings are recorded in doc/crossings.rst, with the commands that made
-them. `make curves`, `make noise`, `make ramps`, `make stalled`, `make
-brownout` and `make crossings` were run again on the five extracted blocks
-for these records. One crossing misses the startup row: at fs, 1.62 V and
-0 C the start-up takes 2.11 ms, which signoff/pending lists.
+doc/vtoi.png, doc/dist_mirror.png and doc/majolica_bias.png, drawn by
+doc/layout_png.py. Power-up at four ramp rates, paused and stalled ramps, the
+brown-out and the crossings are recorded in doc/crossings.rst, with the
+commands that made them. `make crossings`, `make ramps`, `make stalled`, `make
+brownout`, `make headroom`, `make noise` and `make curves` were run again on
+the extracted macro for these records and the datasheet. Every crossing now
+meets every row. At fs, 1.62 V and 0 C the start-up takes 1.66 ms, against
+2.11 ms on the five blocks before.
 
-`make headroom` was not run again. Its figures below are from the run with
-ref_core and follower extracted. The model bench's own headroom sweep on the
-five extracted blocks gives the same 1.40 V floor at all four corners.
 `make headroom` found VREF and every IOUT within 1% of their 1.8 V values
 down to the sweep's floor of 1.40 V at both ss_cold and sf_cold. At 1.62 V
-the pass device keeps 0.41 V (ss_cold) and 0.37 V (sf_cold) between ID and
+the pass device keeps 0.40 V (ss_cold) and 0.37 V (sf_cold) between ID and
 S, and each output has 1.07 V and 1.12 V of VSD across its mirror and
 cascode with its load diode.
 
