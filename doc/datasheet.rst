@@ -5,7 +5,7 @@ majolica-bias is a nanowatt voltage and current reference with bias
 distribution for the always-on domain of an edge-AI accelerator on SKY130. It
 takes the 1.8 V logic rail, draws about 310 nA, and delivers a buffered
 reference VREF of 0.224 V and four 50 nA bias currents. Ripple on the rail
-reaches VREF attenuated by at least 42 dB at every point from 10 Hz to 10 MHz
+reaches VREF attenuated by at least 49 dB at every point from 10 Hz to 10 MHz
 at every characterised corner. These figures are the extracted ones of the
 table under Electrical characteristics. There is no trim, and every figure
 below is untrimmed.
@@ -99,11 +99,11 @@ Electrical characteristics
 --------------------------
 
 The limits are the specification's. A figure's source is the extraction when
-all five blocks are their extracted layouts, the V-to-I's with its resistor
-law, and the top carries its estimated wire loads (every row of ``signoff run
--j 4 signoff/majolica.toml``, which CI runs on every landing), the schematic
-when every block is its schematic (``signoff sim ... --schematic``), and the
-model when it comes from the real-number model. The typical figure is at tt
+it comes from the drawn macro's flat extraction, with the resistor's law put
+back on it (every row of ``signoff run -j 6 signoff/majolica.toml``, which CI
+runs on every landing), the schematic when every block is its schematic and
+the top carries estimated wire loads (``signoff sim ... --schematic --at
+wires=1``), and the model when it comes from the real-number model. The typical figure is at tt
 and the worst is the worst of the four corners, with its corner.
 
 .. list-table::
@@ -127,16 +127,16 @@ and the worst is the worst of the four corners, with its corner.
    * - VREF within 1 % of final after a 100 us supply ramp
      - at most 2 ms
      - 0.45 ms
-     - 1.57 ms (ss_cold)
+     - 1.44 ms (ss_cold)
      - extraction
    * - The same, 30 fixed-seed mismatch samples at ss_cold
      - at most 2 ms
      - ss_cold only
-     - 1.69 ms
+     - 1.48 ms
      - extraction
    * - Supply current, outputs loaded
      - at most 600 nA at tt
-     - 311 nA
+     - 310 nA
      - tt only
      - extraction
    * - VREF temperature coefficient, box method, 0 to 70 C
@@ -156,19 +156,19 @@ and the worst is the worst of the four corners, with its corner.
      - extraction
    * - Supply rejection to VREF, worst point from 10 Hz to 10 MHz
      - at least 34 dB
-     - 42.2 dB
-     - 42.2 dB (tt)
+     - 56.1 dB
+     - 49.8 dB (ss_cold)
      - extraction
    * - Supply rejection to VREF at 100 Hz (stretch)
      - at least 65 dB
-     - 71.7 dB
-     - 65.5 dB (ss_cold)
+     - 71.6 dB
+     - 65.4 dB (ss_cold)
      - extraction
    * - VREF sigma over mean, 30 fixed-seed mismatch samples
      - at most 3 %
-     - 0.57 %
+     - 0.71 %
      - tt only
-     - extraction (0.78 % on the schematic)
+     - extraction (0.89 % on the schematic)
    * - Lowest output current, 1.62 and 1.98 V, 0 and 70 C
      - at least 30 nA
      - 44.3 nA
@@ -176,23 +176,23 @@ and the worst is the worst of the four corners, with its corner.
      - extraction
    * - Highest output current, 1.62 and 1.98 V, 0 and 70 C
      - at most 70 nA
-     - 53.1 nA
-     - 62.2 nA (ff_hot, 70 C, 1.98 V)
+     - 52.9 nA
+     - 62.1 nA (ff_hot, 70 C, 1.98 V)
      - extraction
    * - Output current change, node from 0.2 to 1.4 V at 1.62 V (stretch)
      - at most 2 %
      - 0.15 %
-     - 0.24 % (ff_hot)
+     - 0.22 % (ff_hot)
      - extraction
    * - Follower phase margin
      - at least 50 deg
      - 79.6 deg
-     - 73.1 deg (ss_cold)
+     - 69.2 deg (ss_cold)
      - extraction
    * - V-to-I phase margin
      - at least 50 deg
-     - 77.8 deg
-     - 77.8 deg (tt)
+     - 77.1 deg
+     - 77.1 deg (tt)
      - extraction
    * - VREF within 1 % after a 10 ms ramp to 1.62 V ends
      - at most 0.5 ms
@@ -201,7 +201,7 @@ and the worst is the worst of the four corners, with its corner.
      - extraction
    * - Lower of VREF_CORE and S at the release over their final values, 10 ms ramp to 1.62 V, 30 samples
      - at least 0.5
-     - 0.803 (lowest sample)
+     - 0.787 (lowest sample)
      - tt only
      - extraction
    * - VREF within 1 % after a 10 ms ramp paused 3 ms at 0.6, 0.9, 1.2 or 1.5 V
@@ -212,7 +212,7 @@ and the worst is the worst of the four corners, with its corner.
    * - Model VREF against the transistors, 0 to 70 C, 1.62 to 1.98 V
      - at most 2 mV
      - 0.015 mV
-     - 0.015 mV (ff_hot)
+     - 0.030 mV (ss_cold)
      - model against extraction
    * - Failures in the model's own testbench
      - none
@@ -221,29 +221,29 @@ and the worst is the worst of the four corners, with its corner.
      - model
    * - Output noise at VREF, 1 Hz to 10 MHz (estimate)
      -
-     - 52.3 uV rms
+     - 52.8 uV rms
      - tt only
      - extraction, ``make noise``
    * - Lowest supply that keeps VREF and every IOUT within 1 % of their 1.8 V values
      -
      - 1.40 V or lower
      - 1.40 V or lower (every corner)
-     - extraction, the model bench's headroom sweep
+     - extraction, ``make headroom`` and the model bench's headroom sweep
 
 The typical VREF is the operating point of the supply-rejection bench at tt.
-The release fraction on the paused ramps is at least 0.668 (ff_hot) against
+The release fraction on the paused ramps is at least 0.655 (ff_hot) against
 a limit of 0.5. The 1.40 V headroom figure is the floor of its sweep, so the
 circuit may hold to a lower supply. Power-up at other ramp rates, brown-out
 and the crossings of the ranges are recorded in the power-up records with
-their commands, and one crossing (fs, 1.62 V, 0 C, 2.11 ms) misses the
-start-up limit.
+their commands, and every crossing meets every limit (fs, 1.62 V, 0 C, the
+slowest, takes 1.66 ms).
 
 Curves
 ------
 
 The curves are drawn by doc/curves.py from the runs that ``make curves`` makes
 (``signoff sim -j 2 signoff/majolica.toml BENCH --out build/curves/BENCH`` at the
-four corners), with the five blocks extracted. The first point of each
+four corners), on the extracted macro. The first point of each
 sweep lies outside the plotted range, because it is solved afresh and can sit
 off the settled state.
 
@@ -263,8 +263,8 @@ off the settled state.
 .. figure:: power_up.png
 
    Power-up after a 100 us ramp (bench ramp_record at tramp = 100 us). VREF
-   overshoots before it settles, by 65 % at ss_cold and by 10 to 15 % at the
-   other corners. At ss_cold VREF_CORE already stands at 0.45 V when the
+   overshoots before it settles, by 64 % at ss_cold and by 10 to 15 % at the
+   other corners. At ss_cold VREF_CORE already stands at 0.46 V when the
    start-up releases, 0.58 ms after the ramp starts.
 
 .. figure:: iout_compliance.png
@@ -275,9 +275,9 @@ off the settled state.
 .. figure:: vref_mismatch.png
 
    VREF over 30 fixed-seed mismatch samples at tt (bench mismatch). The mean
-   is 223.33 mV and the sigma 1.28 mV. The output currents over the same
-   samples are 47.11, 47.32, 47.17 and 47.22 nA on average, with sigmas of
-   1.29, 1.26, 1.45 and 1.13 nA for IOUT0 to IOUT3.
+   is 224.03 mV and the sigma 1.59 mV. The output currents over the same
+   samples are 47.65, 47.52, 47.42 and 47.30 nA on average, with sigmas of
+   1.23, 1.09, 1.28 and 1.37 nA for IOUT0 to IOUT3.
 
 Real-number model
 -----------------
