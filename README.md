@@ -364,7 +364,8 @@ built yet.
 | `make sim` | runs the whole circuit at typical (power-up bench) and prints its results |
 | `make check` | runs the project's tests, builds the layouts and the model, and runs `signoff run` on each configuration in signoff/, as CI does |
 | `make headroom` | sweeps the supply from 1.98 down to 1.4 V at ss_cold and sf_cold and prints the lowest supply that holds VREF and every IOUT within 1% of their 1.8 V values |
-| `make gds` | builds the five blocks' GDS in build/gds/ from the layout scripts, and the V-to-I's extraction with its resistor law in build/law/ |
+| `make gds` | builds the five blocks' GDS and the macro's two tops in build/gds/, their abstracts in build/lef/, and the extractions of the macro and the V-to-I with the resistor law in build/law/ |
+| `make wires` | prints each top net's wiring capacitance in the extracted macro, less its blocks' own, beside its estimate |
 | `make model` | compiles the real-number model and its testbench in Icarus |
 | `make noise` | output noise estimate at VREF and at IOUT0's load from .noise at tt |
 | `make curves` | reruns the datasheet's benches and redraws its curves in doc/ |
@@ -388,12 +389,12 @@ layouts it needs.
 
 | Folder | Contents |
 |---|---|
-| cells/ | one hand-written SPICE subcircuit a block, and the top, with the retention variant's in cells/retention/ |
-| layout/ | the klayout.db script of each block, the module of the kit's layers and drawing primitives that they share, and the V-to-I's resistor-law script |
+| cells/ | one hand-written SPICE subcircuit a block, the top and its open twin, with the retention variant's in cells/retention/ |
+| layout/ | the klayout.db script of each block and of the macro, the module of the kit's layers and drawing primitives that they share, the macro's LEF script, the resistor-law script and the wiring-capacitance script |
 | model/ | the real-number model, its testbench and the probe that the model bench drives |
-| benches/ | ngspice decks (the retention variant's with the suffix _ret), the iout, trim, model and noise scripts, and measure.py, which turns each deck's output into figures |
-| signoff/ | the configurations, the locked limits and the pending list, with the crossings' configuration in signoff/crossings/ and the noise estimate's in signoff/noise/ (both outside CI), the V-to-I's extraction-only configuration in signoff/law/, and the retention variant's corners in signoff/retention/ |
-| tests/ | tests of the measurements, of the resistor's temperature factor and of its law on the extraction, with tests/cases/ for inputs written here and tests/faults/ for planted faults |
+| benches/ | ngspice decks (the retention variant's with the suffix _ret), the estimated wire loads of the schematic top (wires.inc), wrapper decks for the blocks' own configurations in benches/blocks/, the iout, trim, model and noise scripts, and measure.py, which turns each deck's output into figures |
+| signoff/ | the configurations, the locked limits and the pending list, with the crossings' configuration in signoff/crossings/ and the noise estimate's in signoff/noise/ (both outside CI), the extraction-only configurations of the V-to-I and the macro in signoff/law/, and the retention variant's corners in signoff/retention/ |
+| tests/ | tests of the measurements, of the resistor's temperature factor and of its law on the extraction, of the wiring-capacitance script and of the benches' reach to the macro, with tests/cases/ for inputs written here and tests/faults/ for planted faults |
 | doc/ | the datasheet with its curves and their script, the design review table, the design failure notes, the power-up and crossing records, and the layout pictures with their script |
 
 The repeated unit lines in the cells (the M1 units, the mirror units, the
