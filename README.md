@@ -198,7 +198,9 @@ and ff_hot, against 3.5 to 3.9% before (pb_ripple_pct of the psrr bench). At
 ss_cold the worst point moved down to 1 kHz, where pb moves by 0.08%. The macro's own configuration, signoff/majolica_bias.toml, holds the
 rejection to at least 46 dB at every corner, and its planted fault
 shields_vdd, vref_core's shields tied to VDD instead of VSS, brings it to
-33.1 dB at ss_cold, where the row catches it.
+33.0 dB at ss_cold and 45.0 dB at tt, where the row catches it (`signoff run
+-j 4 signoff/majolica_bias.toml`, SIGNOFF PASS, worst clean figure 49.8 dB at
+ss_cold).
 
 Each drawn block has its own configuration, with one row on that block alone
 under the schematic top with estimated wire loads (`at = {wires = 1}`), and
