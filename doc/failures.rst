@@ -412,6 +412,17 @@ ring, and the VSS guard stays on the VB side. PGC then carries 4.6 fF to VSS
 and 16.4 fF to VDD, and psrr_100hz reads 65.4 dB at ss_cold (``signoff sim
 signoff/majolica.toml psrr --corner ss_cold``).
 
+Once ``make gds`` built the macro, two planted faults stopped the build
+instead of failing their rows. The start-up without its kicks shortened its
+PGC track, which the macro script had used to place the start-up's drops,
+and the 100 pF follower moved its ports 159 um past the mirror, which the
+script had placed at the ring. Fix: the drops are set from the start-up's
+outline and reach each port from its label, and the mirror is placed by the
+follower's PC label, so both faulted macros are clean in DRC and LVS and the
+rows catch them. The follower's own layout fault (its output's via stack left
+out) stopped the macro's extraction before the follower's LVS could refuse
+it, so that fault now rebuilds only the follower's GDS.
+
 Retention variant
 -----------------
 
