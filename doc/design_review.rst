@@ -265,10 +265,10 @@ Review of the drawn core, the model and the datasheet
      - An extracted vtoi carries the drawn resistor length, so its output
        current would lose about 7% at 70 C.
      - The vtoi takes the card's body factor as its parameter law, which
-       every instance sets from tj, and layout/vtoi_law.py scales each
+       every instance sets from tj, and layout/law.py (then vtoi_law.py) scales each
        res_xhigh_po of Magic's netlist by the same parameter. The sign-off
        configurations name that netlist as the vtoi's extraction.
-     - iout_low and iout_high on the extracted vtoi; tests/test_vtoi_law.py,
+     - iout_low and iout_high on the extracted vtoi; tests/test_law.py,
        which also checks that every instance passes law.
 
 Review of the retention variant's plan

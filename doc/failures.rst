@@ -322,7 +322,7 @@ parameters, and the resistor lengths of the vtoi depended on tj and on the
 kit's sheet-resistance switch, which only a simulation defines. Defining them
 in the cell would have overridden the corner's values. Fix: the cell takes
 the body factor as its parameter law (default 1), every instance passes the
-card's polynomial, and layout/vtoi_law.py writes the extracted lengths as
+card's polynomial, and layout/law.py (then vtoi_law.py) writes the extracted lengths as
 value times law. The extraction for that script uses its own configuration,
 signoff/law/vtoi.toml, because a configuration that names the law's netlist
 as the extraction cannot extract before that netlist exists.
