@@ -149,8 +149,8 @@ majolica_bias, with the resistor's law put back by layout/law.py, and its
 open twin for the two loop rows. The macro's figures come from `signoff run
 -j 6 signoff/majolica.toml --only spec` (every row, 20 of 20 met) on the
 macro as merged at the end of this work, and the faults from `signoff run
--j 4 signoff/majolica.toml --only faults` (3 of 3 caught) on the same
-clean macro. The five-block figures are those that this table replaces: all
+-j 4 signoff/majolica.toml --only faults` (3 of 3 caught) on the macro
+before PGC's VDD guard lines were added, which moved no block and no pin. The five-block figures are those that this table replaces: all
 five blocks extracted under a schematic top with estimated wire loads, and
 the start-up before its kick switch. The schematic figure comes from
 `signoff sim -j 3 signoff/majolica.toml top tc line psrr iout compliance
