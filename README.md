@@ -148,9 +148,9 @@ Every row runs on the extracted macro: the flat netlist of the drawn
 majolica_bias, with the resistor's law put back by layout/law.py, and its
 open twin for the two loop rows. The macro's figures come from `signoff run
 -j 6 signoff/majolica.toml --only spec` (every row, 20 of 20 met) on the
-macro as merged at the end of this work, and the faults from `signoff run
--j 4 signoff/majolica.toml --only faults` (3 of 3 caught) on the macro
-before PGC's VDD guard lines were added, which moved no block and no pin. The five-block figures are those that this table replaces: all
+macro as merged at the end of this work, and the faults from the whole `signoff run signoff/majolica.toml` that
+.ci/run made on a clean clone (3 of 3 caught, every configuration SIGNOFF
+PASS, 13 min on 8 cores). The five-block figures are those that this table replaces: all
 five blocks extracted under a schematic top with estimated wire loads, and
 the start-up before its kick switch. The schematic figure comes from
 `signoff sim -j 3 signoff/majolica.toml top tc line psrr iout compliance
@@ -206,15 +206,14 @@ Each drawn block has its own configuration, with one row on that block alone
 under the schematic top with estimated wire loads (`at = {wires = 1}`), and
 every one ends in SIGNOFF PASS in `signoff run signoff/NAME.toml` (zero DRC
 errors in KLayout's and Magic's decks, an LVS match). The figures below are
-from those configurations before the macro was drawn, and the start-up's from
-its redrawn layout.
+from those configurations in the same clean-clone run of .ci/run.
 
 | Block | Area | Row | tt | Worst |
 |---|---|---|---|---|
 | ref_core | 964 um2 | core_tc, VREF_CORE box TC, at most 200 ppm/C | 41.8 ppm/C | 51.8 ppm/C (ss_cold) |
 | startup | 9093 um2 | startup_settle, the startup row, at most 2 ms | 0.43 ms | 1.34 ms (ss_cold) |
-| follower | 13743 um2 | follower_pm, at least 50 deg | 79.5 deg | 71.3 deg (ss_cold) |
-| vtoi | 2709 um2 | vtoi_pm, at least 50 deg | 77.4 deg | 77.4 deg (tt) |
+| follower | 13743 um2 | follower_pm, at least 50 deg | 79.4 deg | 66.4 deg (ss_cold) |
+| vtoi | 2709 um2 | vtoi_pm, at least 50 deg | 76.8 deg | 76.8 deg (tt) |
 | dist_mirror | 2564 um2 | mirror_compliance, 0.2 to 1.4 V at 1.62 V, at most 2 % | 0.15 % | 0.24 % (ff_hot) |
 | five blocks | 29073 um2 | before the top's wiring | | |
 | majolica_bias | 39971 um2 | psrr on the macro, at least 46 dB | 56.1 dB | 49.8 dB (ss_cold) |
