@@ -314,6 +314,19 @@ still rose from 3 mV to 0.456 V while the follower's common node rose to
 the drawn macro the crossing now takes 1.66 ms (``make crossings``), and it
 left signoff/pending.
 
+The model bench stalled at ss_cold
+----------------------------------
+
+On the macro, the worst rejection point at ss_cold moved from about 16 kHz to
+1 kHz, and the model's fitted slow pole fell near 11 Hz. The probe waited 20
+of its time constants, about 0.3 s, at each supply and before each tone, in
+15.6 ns steps, and the run had not ended after 10 minutes. Its VREF was also
+read before the power-up's step through the filter had died away, 0.435 mV
+off at 1.62 V. Fix: the probe waits at most 50 ms (four time constants of that
+pole), and also before the first static point. The model bench then takes
+about 4.7 minutes at ss_cold and model_vref reads 0.030 mV at worst
+(``signoff sim -j 4 signoff/majolica.toml model``).
+
 The V-to-I's resistor law could not pass LVS
 ---------------------------------------------
 

@@ -138,7 +138,7 @@ carry (benches/wires.inc, switched on with `--at wires=1`).
 Every top net but pc is over its estimate, vref_core by 9 fF, s by 24 fF and pb
 by 21 fF. Most of pb's and pc's capacitance is to VDD, where it does no harm,
 and vref_core has 0.1 fF to VDD. The rejection shows what the extra wiring
-costs: the worst figure at tt is 56.2 dB on the extracted macro against
+costs: the worst figure at tt is 56.1 dB on the extracted macro against
 58.7 dB on the schematic with the estimates (figures from `make wires` and the
 runs named under Results).
 
