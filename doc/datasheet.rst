@@ -306,7 +306,8 @@ them to majolica_bias_params.svh in its run folder as the macro
 ``MAJOLICA_BIAS_PARAMS``, so that a chip's simulation can instantiate
 ``majolica_bias #(`MAJOLICA_BIAS_PARAMS) ...``. The defaults in the model
 file are an early fit and stand for no corner of the macro (worst rejection
-42.3 dB against the macro's 56.1 dB at tt). It then runs the model in
+42.3 dB, the WORST_DB default, against the extracted macro's 56.1 dB at tt in
+the table below). It then runs the model in
 Icarus and compares VREF at the 39 other points of the 0 to 70 C sweeps at
 1.62, 1.8 and 1.98 V, and the output current at the far end of the
 temperature range.

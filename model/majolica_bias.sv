@@ -1,8 +1,9 @@
 `timescale 1ns / 1ps
 
 // defaults are an early fit that does not match the macro (worst rejection 42.3 dB against
-// 56.1 dB at tt); a chip simulation takes MAJOLICA_BIAS_PARAMS from the model bench at its
-// corner, which writes every corner's fit to majolica_bias_params.svh in its run folder
+// the extracted macro's 56.1 dB at tt, datasheet, "Real-number model"); a chip simulation
+// takes MAJOLICA_BIAS_PARAMS from the model bench at its corner, which writes every corner's
+// fit to majolica_bias_params.svh in its run folder
 module majolica_bias #(
     // vref = VREF_0 + VREF_T1 (tj - 27) + VREF_T2 (tj - 27)^2 + VREF_S (vdd - 1.8)
     parameter real VREF_0 = 0.22397,
