@@ -2,12 +2,12 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup sim check test gds model signoff wires headroom ramps brownout stalled crossings curves noise headroom_ret trim_records crossings_ret curves_ret clean
+.PHONY: setup sim check test gds implants model signoff wires headroom ramps brownout stalled crossings curves noise headroom_ret trim_records crossings_ret curves_ret clean
 
 sim: setup gds
 	signoff sim signoff/majolica.toml top --corner tt
 
-check: setup test gds model signoff
+check: setup test gds implants model signoff
 
 test: setup
 	$(PYTHON) -m pytest -q tests
@@ -54,6 +54,10 @@ $(VTOIS:%=build/law/%.spice): build/law/%.spice: build/gds/%.gds layout/law.py
 $(MACROS:%=build/law/%.spice): build/law/%.spice: build/gds/%.gds layout/law.py
 	signoff extract signoff/law/majolica_bias.toml $* --to build/law/raw
 	$(PYTHON) layout/law.py $* build/law/raw/$*.spice $@
+
+# the implant enclosure rules n/psd.5a and n/psd.5b, which the kit's KLayout deck has not, on every drawn layout
+implants: gds
+	$(PYTHON_EXE) layout/implant_enclosure.py $(BLOCKS:%=build/gds/%.gds) $(RET_BLOCKS:%=build/gds/%.gds) $(MACROS:%=build/gds/%.gds)
 
 # real-number model and its testbench, compiled in Icarus
 model: setup build/model/majolica_bias_tb.vvp build/model/majolica_bias_ret_tb.vvp

@@ -430,6 +430,11 @@ signoff/majolica_bias.toml``). Every figure of the electrical table comes
 from the macro's flat extraction, with the resistor's temperature law put
 back by layout/law.py.
 
+The DRC decks do not flag a diffusion or tap whose nsdm or psdm falls short of
+the 0.125 um of rules n/psd.5a and n/psd.5b (SkyWater periphery rules), so
+``make implants``, part of ``make check``, runs layout/implant_enclosure.py
+on every block and on both tops of the macro, and reports no short edge.
+
 .. list-table::
    :header-rows: 1
 
@@ -930,7 +935,8 @@ Layout
 
 Each block is drawn by a short klayout.db script in layout/retention/
 (``make gds``), clean in KLayout's and Magic's DRC decks and matched in LVS in
-its own configuration (``signoff run signoff/NAME_ret.toml``, which CI runs).
+its own configuration (``signoff run signoff/NAME_ret.toml``, which CI runs),
+with no short implant enclosure (``make implants``).
 The variant has no drawn top. Its top cell carries wire loads estimated from
 a floorplan sketch of about 265 by 125 um, with the lengths in
 cells/retention/majolica_bias_ret.sp. Areas are the blocks' GDS bounding boxes

@@ -179,11 +179,12 @@ box("met1", centre(m7["drain"]) - 0.17, m67_y - 0.17, centre(m6["source"]) + 0.1
 box("nsdm", pair_left - 0.3, Y_PAIR - 0.3, pair_right + 0.3, pair_top + 0.3)
 box("nsdm", thin_left - 0.3, Y_THIN - 0.13, thin_right + 0.3, thin_top + 0.3)
 
-# substrate taps under the vss bus either side of the thin row, for latch-up (LU.2)
+# substrate taps under the vss bus either side of the thin row, for latch-up (LU.2),
+# each inside 0.125 um of psdm on every side (psd.5b)
 tap_rows = (Y_THIN - 0.6, Y_THIN - 0.28)
 for x1, x2 in ((RING, thin_left - 0.6), (thin_right + 0.6, WIDTH - RING)):
     box("tap", x1, tap_rows[0], x2, tap_rows[1])
-    box("psdm", x1, tap_rows[0] - 0.125, x2 + 0.125, tap_rows[1] + 0.125)
+    box("psdm", x1 - 0.125, tap_rows[0] - 0.125, x2 + 0.125, tap_rows[1] + 0.125)
     cuts("licon", x1 + 0.2, tap_rows[0], x2 - 0.2, tap_rows[1], 0.5)
 
 # pmos row: dummy, M3, M4, M4, M3, dummy, each half of its device, in an n-well

@@ -143,10 +143,11 @@ via(middle(m7["drain"]), m67_y, "li", "met1")
 box("met1", middle(m7["drain"]) - 0.17, m67_y - 0.17, middle(m6["source"]) + 0.17, m67_y + 0.17)
 box("nsdm", thin_left - 0.3, Y_THIN - 0.13, thin_right + 0.3, thin_top + 0.3)
 
-# substrate taps under the vss bus on both sides of the thin row (LU.2)
+# substrate taps under the vss bus on both sides of the thin row (LU.2), each
+# inside 0.125 um of psdm on every side (psd.5b)
 for x1, x2 in ((RING, thin_left - 0.6), (thin_right + 0.6, WIDTH - RING)):
     box("tap", x1, Y_THIN - 0.6, x2, Y_THIN - 0.28)
-    box("psdm", x1, Y_THIN - 0.725, x2 + 0.125, Y_THIN - 0.155)
+    box("psdm", x1 - 0.125, Y_THIN - 0.725, x2 + 0.125, Y_THIN - 0.155)
     cut_row("licon", x1 + 0.2, Y_THIN - 0.6, x2 - 0.2, Y_THIN - 0.28, 0.5)
 
 # pmos mirror: dummy, M3, M4, M4, M3, dummy, each device in two halves of 5/10 under one gate

@@ -205,8 +205,12 @@ ss_cold).
 Each drawn block has its own configuration, with one row on that block alone
 under the schematic top with estimated wire loads (`at = {wires = 1}`), and
 every one ends in SIGNOFF PASS in `signoff run signoff/NAME.toml` (zero DRC
-errors in KLayout's and Magic's decks, an LVS match). The figures below are
-from those configurations in the same clean-clone run of .ci/run.
+errors in KLayout's and Magic's decks, an LVS match). Those decks do not flag
+a diffusion or tap whose nsdm or psdm falls short of the 0.125 um of rules
+n/psd.5a and n/psd.5b of the SkyWater periphery rules, so `make implants`
+(part of `make check`) runs layout/implant_enclosure.py on every block of both
+designs and on the macro's two tops, and reports no short edge. The figures
+below are from those configurations in the same clean-clone run of .ci/run.
 
 | Block | Area | Row | tt | Worst |
 |---|---|---|---|---|
@@ -310,8 +314,8 @@ blocks.
 Each of the variant's five blocks is drawn by a short klayout.db script in
 layout/retention/ on layout/sky130.py, built by `make gds`, with its ports
 labelled on metal and a substrate tap ring, and each is clean in KLayout's
-and Magic's DRC decks and matches its schematic in LVS in its own
-configuration, signoff/NAME_ret.toml, which also holds one row on the drawn
+and Magic's DRC decks, has no short implant enclosure (`make implants`) and
+matches its schematic in LVS in its own configuration, signoff/NAME_ret.toml, which also holds one row on the drawn
 block (`signoff run signoff/NAME_ret.toml`, which CI runs). The V-to-I's
 string is drawn from one 0.35 by 10 um res_xhigh_po unit, its binary segments
 side by side with a dummy at each end and the 16- and 8-unit segments spread
@@ -419,6 +423,7 @@ tt.
 | `make sim` | runs the whole circuit at typical (power-up bench) and prints its results |
 | `make check` | runs the project's tests, builds the layouts and the model, and runs `signoff run` on each configuration in signoff/, as CI does |
 | `make headroom` | sweeps the supply from 1.98 down to 1.4 V at ss_cold and sf_cold and prints the lowest supply that holds VREF and every IOUT within 1% of their 1.8 V values |
+| `make implants` | checks the implant enclosure rules n/psd.5a and n/psd.5b on every drawn layout, which the DRC decks do not flag |
 | `make gds` | builds the five blocks' GDS, the macro's two tops and the variant's five blocks in build/gds/, the tops' abstracts in build/lef/, and the extractions of the macro and of both V-to-Is with the resistor law in build/law/ |
 | `make wires` | prints each top net's wiring capacitance in the extracted macro, less its blocks' own, beside its estimate |
 | `make model` | compiles the real-number model and its testbench in Icarus |
@@ -448,7 +453,7 @@ layouts it needs.
 | Folder | Contents |
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block, the top and its open twin, with the retention variant's in cells/retention/ |
-| layout/ | the klayout.db script of each block and of the macro, the module of the kit's layers and drawing primitives that they share, the macro's LEF script, the resistor-law script and the wiring-capacitance script, with the variant's five block scripts in layout/retention/ |
+| layout/ | the klayout.db script of each block and of the macro, the module of the kit's layers and drawing primitives that they share, the macro's LEF script, the implant-enclosure check, the resistor-law script and the wiring-capacitance script, with the variant's five block scripts in layout/retention/ |
 | model/ | the real-number models of both designs, their testbenches and the probes that the model benches drive |
 | benches/ | ngspice decks, the estimated wire loads of the schematic top (wires.inc), wrapper decks for the blocks' own configurations in benches/blocks/, the iout, model and noise scripts, and measure.py, which turns each deck's output into figures, with the variant's decks, trim script and model bench in benches/retention/ |
 | xschem/ | xschem symbols of both tops, whose SPICE model is the tops' own subcircuits |
