@@ -315,8 +315,9 @@ Each of the variant's five blocks is drawn by a short klayout.db script in
 layout/retention/ on layout/sky130.py, built by `make gds`, with its ports
 labelled on metal and a substrate tap ring, and each is clean in KLayout's
 and Magic's DRC decks, has no short implant enclosure (`make implants`) and
-matches its schematic in LVS in its own configuration, signoff/NAME_ret.toml, which also holds one row on the drawn
-block (`signoff run signoff/NAME_ret.toml`, which CI runs). The V-to-I's
+matches its schematic in LVS in its own configuration, signoff/NAME_ret.toml,
+which also holds one row on the drawn block (`signoff run
+signoff/NAME_ret.toml`, which CI runs). The V-to-I's
 string is drawn from one 0.35 by 10 um res_xhigh_po unit, its binary segments
 side by side with a dummy at each end and the 16- and 8-unit segments spread
 about the string's centroid, the n+ diffusion beside them in the same
@@ -421,7 +422,7 @@ tt.
 | Command | What it does |
 |---|---|
 | `make sim` | runs the whole circuit at typical (power-up bench) and prints its results |
-| `make check` | runs the project's tests, builds the layouts and the model, and runs `signoff run` on each configuration in signoff/, as CI does |
+| `make check` | runs the project's tests, builds the layouts, checks their implant enclosure, builds the model, and runs `signoff run` on each configuration in signoff/, as CI does |
 | `make headroom` | sweeps the supply from 1.98 down to 1.4 V at ss_cold and sf_cold and prints the lowest supply that holds VREF and every IOUT within 1% of their 1.8 V values |
 | `make implants` | checks the implant enclosure rules n/psd.5a and n/psd.5b on every drawn layout, which the DRC decks do not flag |
 | `make gds` | builds the five blocks' GDS, the macro's two tops and the variant's five blocks in build/gds/, the tops' abstracts in build/lef/, and the extractions of the macro and of both V-to-Is with the resistor law in build/law/ |
