@@ -436,6 +436,14 @@ rows catch them. The follower's own layout fault (its output's via stack left
 out) stopped the macro's extraction before the follower's LVS could refuse
 it, so that fault now rebuilds only the follower's GDS.
 
+The core's substrate tap right of its thin row, in both designs, had psdm
+only from its own left edge, which breaks psd.5b (0.125 um of psdm around a
+tap) in ref_core, ref_core_ret and both macro tops. Cause: that box was drawn
+as for the tap on the left of the row, whose inner edge the ring's psdm
+covers, and the DRC decks that signoff runs do not flag the rule. Fix: the
+box starts 0.125 um left of the tap, and ``make implants`` checks n/psd.5a and
+n/psd.5b on every drawn layout.
+
 Retention variant
 -----------------
 

@@ -4,8 +4,8 @@ Usage: $PYTHON_EXE layout/implant_enclosure.py GDS ...
 
 The SkyWater periphery rules n/psd.5a and n/psd.5b ask for 0.125 um of nsdm or
 psdm around each diffusion and tap of that doping, except on a butting edge,
-where a tap meets diffusion of the other doping. The deck that signoff runs has
-no such rule. This script flattens each layout's top cell, takes the part of
+where a tap meets diffusion of the other doping. Neither DRC deck that signoff
+runs flags such an edge. This script flattens each layout's top cell, takes the part of
 every diffusion and tap that lies in each implant, and prints each edge that
 its implant encloses by less than 0.125 um and that does not touch diffusion or
 tap of the other implant, as
@@ -21,7 +21,8 @@ import sys
 
 import klayout.db as db
 
-LAYERS = {"diff": (65, 20), "tap": (65, 44), "nsdm": (93, 44), "psdm": (94, 20)}
+from sky130 import LAYERS
+
 ENCLOSURE = 0.125
 RULES = {("nsdm", "diff"): "nsd.5a", ("nsdm", "tap"): "nsd.5b",
          ("psdm", "diff"): "psd.5a", ("psdm", "tap"): "psd.5b"}
@@ -32,8 +33,8 @@ def misses(path):
     layout = db.Layout()
     layout.read(path)
     top = layout.top_cell()
-    region = {name: db.Region(top.begin_shapes_rec(layout.layer(*spec))).merged()
-              for name, spec in LAYERS.items()}
+    region = {name: db.Region(top.begin_shapes_rec(layout.layer(*LAYERS[name]))).merged()
+              for name in ("diff", "tap", "nsdm", "psdm")}
     if (region["diff"] + region["tap"]).is_empty():
         raise ValueError(f"{path} holds no diffusion or tap")
     to_um = db.CplxTrans(layout.dbu)

@@ -9,8 +9,7 @@ ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "layout" / "implant_enclosure.py"
 sys.path.insert(0, str(ROOT / "layout"))
 from implant_enclosure import misses  # noqa: E402
-
-LAYERS = {"diff": (65, 20), "tap": (65, 44), "nsdm": (93, 44), "psdm": (94, 20)}
+from sky130 import LAYERS  # noqa: E402
 
 
 def write(path, boxes):
